@@ -1,0 +1,59 @@
+# Piglux build
+
+SHELL := /bin/bash
+ROOT := $(abspath .)
+SEQ := build/seq
+RTL := rtl/sequencer.sv
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all seq seq-gates clean
+
+all: seq seq-gates
+
+# Verilator library for d_cosim
+# vlnggen names the library after its .v argument, so a one-line .v file
+# pulls in the SystemVerilog sources. --x-initial-edge gives the time-zero
+# edges of an event simulator, without which pd held high from time zero
+# never resets the gated flops.
+seq: $(SEQ)/piglux_seq.so
+
+$(SEQ)/piglux_seq.so: $(RTL) rtl/piglux_seq_cosim.sv Makefile
+	rm -rf $(SEQ)/piglux_seq_obj_dir $@
+	mkdir -p $(SEQ)
+	printf '`include "%s"\n' $(ROOT)/$(RTL) $(ROOT)/rtl/piglux_seq_cosim.sv > $(SEQ)/piglux_seq.v
+	cd $(SEQ) && ngspice vlnggen -- --x-initial-edge --top-module piglux_seq_cosim piglux_seq.v > vlnggen.log 2>&1
+	test -f $@ || { cat $(SEQ)/vlnggen.log; exit 1; }
+
+# Gate netlist on sky130_fd_sc_hd, as SPICE
+# write_spice takes port order from the cell modules, so the cells are
+# declared again in the order of the kit's SPICE. Each instance gets its
+# supply pins tied to constants, which write_spice names vdd and vss.
+# -nofsm keeps the binary state code, so unused codes still decode to SLEEP.
+seq-gates: $(SEQ)/sequencer_gates.spice
+
+$(SEQ)/sequencer_gates.spice: $(RTL) Makefile
+	mkdir -p $(SEQ)
+	awk '/^\.subckt sky130_fd_sc_hd__/ { \
+	        ports = ""; for (i = 3; i <= NF; i++) ports = ports (i > 3 ? ", " : "") $$i; \
+	        printf "(* blackbox *) module %s(%s); inout %s; endmodule\n", $$2, ports, ports }' \
+	    $(CELL_SPICE) > $(SEQ)/cells_spice_order.v
+	cd $(SEQ) && TMPDIR=/tmp yosys -q -l synth.log -p " \
+	    read_slang $(ROOT)/$(RTL) --top sequencer; \
+	    synth -top sequencer -flatten -nofsm; \
+	    dfflibmap -liberty $(LIBERTY); \
+	    abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *probe*; \
+	    opt_clean -purge; \
+	    stat -liberty $(LIBERTY); \
+	    write_verilog -noattr sequencer_mapped.v"
+	sed -E "/^ +sky130_fd_sc_hd__\S+ \S+ \($$/a\    .VPWR(1'b1), .VPB(1'b1), .VGND(1'b0), .VNB(1'b0)," \
+	    $(SEQ)/sequencer_mapped.v > $(SEQ)/sequencer_powered.v
+	cd $(SEQ) && TMPDIR=/tmp yosys -q -l spice.log -p " \
+	    read_verilog cells_spice_order.v; \
+	    read_verilog sequencer_powered.v; \
+	    hierarchy; \
+	    write_spice -pos vdd -neg vss sequencer_gates.spice"
+	sed -i -E 's/^(\.SUBCKT sequencer .*)$$/\1 vdd vss/I' $@
+
+clean:
+	rm -rf $(SEQ)

@@ -1,0 +1,133 @@
+* Piglux differential integrator loop gain, integrating and in reset
+
+.include ../spice/piglux_channel.spice
+
+* channel wiring with the OTA inputs brought out
+* The loop is opened between the summing nodes and the OTA gates, so the
+* channel's own wiring is repeated here with those two nets split.
+.subckt loop_channel vdd vss pd bias_en rst swap cmclk pdp pdn outp outn ota_inp ota_inn cmc
+xpdinv pd vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_1
+xpdnand bias_en pd_b vss vss vdd vdd pd_a sky130_fd_sc_hd__nand2_1
+xbias vdd vss pd_a vbn vbp vcn vcp piglux_bias
+xota vdd vss pd_a ota_inp ota_inn outp outn cmc vbn vbp vcn vcp piglux_ota
+xcmfb vdd vss pd_a outp outn cmc cmclk piglux_cmfb
+xcomm vdd vss swap pdp pdn outp outn topa bota topb botb piglux_commutator
+xcaps vdd vss rst pd_a topa bota topb botb pdp pdn piglux_capacitors
+cw_pdp pdp vss 50f
+cw_pdn pdn vss 50f
+cw_outp outp vss 100f
+cw_outn outn vss 100f
+cw_topa topa vss 20f
+cw_bota bota vss 20f
+cw_topb topb vss 20f
+cw_botb botb vss 20f
+rhold_a topa bota 100g
+rhold_b topb botb 100g
+.ends loop_channel
+
+xdut vdd 0 pd bias_en rst swap cmclk pdp pdn outp outn ota_inp ota_inn cmc loop_channel
+
+* supply and controls, 1 kOhm each
+vdd vdd 0 {vdd}
+vpd pd_src 0 pwl(0 0 10n 0 30n {vdd} 1u {vdd} 1.02u 0)
+rpd pd_src pd 1k
+vbias_en bias_en_src 0 {vdd}
+rbias_en bias_en_src bias_en 1k
+vswap swap_src 0 0
+rswap swap_src swap 1k
+vrst_dc rst_base 0 0
+vrst rst_src rst_base pwl(0 0 10n 0 30n {vdd} 40u {vdd} 40.02u 0)
+rrst rst_src rst 1k
+vcmclk cmclk_src 0 pulse(0 {vdd} 1.25u 20n 20n 4.98u 10u)
+rcmclk cmclk_src cmclk 1k
+
+* photodiode, dark
+cpd pdp pdn 20p
+ipd pdp pdn 0
+
+* ADC sampler, closed
+xsamp_pn outp vdd samp_p 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsamp_pp outp 0 samp_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsamp_cp samp_p 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xsamp_nn outn vdd samp_n 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsamp_np outn 0 samp_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsamp_cn samp_n 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* loop opened at the OTA gates by differential voltage injection
+vinj_p ota_inp pdp dc 0 ac 0.5
+vinj_n ota_inn pdn dc 0 ac 0.5 180
+
+* floating nodes held for the small-signal runs
+* The control node is held against the output common mode, as the
+* refresh holds it, so the operating point keeps a closed common-mode loop.
+rcm_mid_p outp out_mid 30g
+rcm_mid_n outn out_mid 30g
+vcmc_hold cmc_set out_mid -0.3
+rcmc_hold cmc cmc_set 40g
+vsum_hold sum_set 0 {vdd/2}
+rsum_hold_p pdp sum_set 10g
+rsum_hold_n pdn sum_set 10g
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(pdp)={vdd/2} v(pdn)={vdd/2} v(cmc)={vdd/2-0.3}
+
+* Default gmin across the switch junctions would bleed the held control node.
+.option gmin=1e-14 itl1=2000 itl6=500
+
+.control
+set filetype=ascii
+save v(outp) v(outn) v(pdp) v(pdn) v(ota_inp) v(ota_inn) v(cmc) v(xdut.xcmfb.vocm) v(vdd) i(vdd)
+tran 20n 100u
+let last = length(time) - 1
+let out_end = (v(outp)[last] + v(outn)[last]) / 2
+let shift_end = v(cmc)[last] - out_end
+let sum_end = (v(pdp)[last] + v(pdn)[last]) / 2
+echo settled output $&out_end control offset $&shift_end summing $&sum_end
+set out_v = "$&out_end"
+set shift_v = "$&shift_end"
+alter vcmc_hold dc = $&shift_end
+alter vsum_hold dc = $&sum_end
+
+* One correction takes out the drop that leakage leaves across the hold.
+op
+let shift_fix = $shift_v + (v(outp) + v(outn)) / 2 - $out_v
+echo hold correction $&shift_fix
+alter vcmc_hold dc = $&shift_fix
+
+* integrating
+op
+let outp = v(outp)
+let outn = v(outn)
+let vocm = v(xdut.xcmfb.vocm)
+let supply = v(vdd)
+set supply_v = "$&supply"
+let supply_ua = -i(vdd) * 1e6
+echo integrating op outp $&outp outn $&outn vocm $&vocm supply $&supply_ua uA
+write ota_int_op.raw outp outn vocm
+ac dec 40 10 100meg
+let loopgain = -(v(pdp) - v(pdn)) / (v(ota_inp) - v(ota_inn))
+write ota_int_ac.raw loopgain
+meas ac int_cross_hz when vdb(loopgain)=0
+let phase_deg = 180 / pi * cph(loopgain) - 360 * floor((180 / pi * cph(loopgain)[0] + 180) / 360)
+meas ac int_phase find phase_deg at=int_cross_hz
+meas ac int_t0_db find vdb(loopgain) at=10
+let int_margin = 180 + int_phase
+echo int_margin_deg = $&int_margin
+
+* reset
+alter vrst_dc dc = $supply_v
+op
+let outp = v(outp)
+let outn = v(outn)
+let vocm = v(xdut.xcmfb.vocm)
+echo reset op outp $&outp outn $&outn vocm $&vocm
+write ota_reset_op.raw outp outn vocm
+ac dec 40 10 100meg
+let loopgain = -(v(pdp) - v(pdn)) / (v(ota_inp) - v(ota_inn))
+write ota_reset_ac.raw loopgain
+meas ac reset_cross_hz when vdb(loopgain)=0
+let phase_deg = 180 / pi * cph(loopgain) - 360 * floor((180 / pi * cph(loopgain)[0] + 180) / 360)
+meas ac reset_phase find phase_deg at=reset_cross_hz
+let reset_margin = 180 + reset_phase
+echo reset_margin_deg = $&reset_margin
+.endc
+
+.end

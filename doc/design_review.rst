@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed. Reviewers took the
+specification and the plan, worked concrete cases through it and reported
+only faults they could show with a failing case. The plan was then changed.
+A second reading of the plan and the specification added the cases S1 to S4.
+This table keeps each finding with its fix and the test or run that covers it.
+Status words: *covered* (the run exists and is in CI), *open* (listed in
+``signoff/pending``), *later* (the part that covers it is not built yet and is
+listed in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 20 5
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - The end sample at tick 6 came 2.5 us after the last swap. At 25 nA
+       with 0.3 uA of ambient each output reverses by about 0.96 V and slews
+       at 0.4 to 0.53 V/us, so the sample missed 4 to 11% of the signal and
+       ambient moved the frame by 0.9 to 2.7 nA.
+     - high
+     - Samples at tick 7, 3.75 us after the swap. Sampler tracks in ticks 5
+       and 6, CMFB edges only at ticks 1 and 5, loop crossover at least
+       400 kHz, settling to 1 mV differential by the sample.
+     - ``benches/swap_settle.sp`` prints the residual at 2.5 and 3.75 us for
+       the largest step; frames and ambient_hi at every corner.
+     - covered
+   * - R2
+     - With the reset closed each output drove its summing node and 40 pF
+       through three TGs at a feedback factor of 1, leaving 15 to 30 deg of
+       margin or less, so the loop rang through WAKE.
+     - high
+     - The photodiode clamp TG across pdp and pdn closes with the reset and
+       in power-down, bringing the reset feedback factor to about 0.14.
+     - ota_loop in reset at every corner (row ota_reset_stability).
+     - covered
+   * - R3
+     - 20 kOhm commutator TGs put 40 kOhm in series with Cf and the summing
+       node, a pole inside the crossover window, capping the margin at 42 to
+       59 deg.
+     - high
+     - Each TG at most 3.5 kOhm at the voltage it sees at slow_cold; the
+       pole is part of the loop's phase budget.
+     - ota_loop with the commutator as transistors and the sampler
+       connected, at every corner; ``benches/commutator.sp`` prints the
+       worst on-resistance.
+     - covered
+   * - R4
+     - The kit moves both the area and the edge term of cap_mim_m3_1, so
+       the gain moves by +13.4% and -11.2% for 20 um cells.
+     - medium
+     - Other gain errors held within 1.2%, unit cells of 20 um or more with
+       the spread taken from the kit's model, swing budget +-0.56 V a side.
+     - frames at slow_cold and fast_hot (row gain).
+     - covered
+   * - R5
+     - A dark-output budget equal to the row fails about half the seed sets,
+       because the row reads a 3 sigma from 30 samples.
+     - medium
+     - Budget 1.5 mV on four cycles, 12 mV scaled.
+     - dark at every corner with 30 samples (row dark_output).
+     - covered
+   * - R6
+     - An ungated sequencer of 15 to 20 flip-flops leaks 42 to 106 nA at
+       fast_hot, against a 50 nA share.
+     - medium
+     - pfet_01v8_hvt header on the sequencer domain, kit isolation cells
+       holding the outputs at their SLEEP values, synchroniser and clock gate
+       always on.
+     - sleep at fast_hot. The first cut simulates the ungated netlist; the
+       header and isolation are not built yet.
+     - later
+   * - R7
+     - pd released asynchronously with clk running violates recovery about
+       once in a thousand releases and moves the reset off tick 2.
+     - medium
+     - Reset asserts at once and releases through a two-flop synchroniser;
+       clock gate from the synchronised reset; unused states decode to SLEEP.
+     - The synchroniser and the state decode are in ``rtl/sequencer.sv``.
+       The gate-level release at 16 clock phases and the flow's timing of
+       the synchroniser are not built yet.
+     - later
+   * - R8
+     - The SC CMFB control node and the floating summing nodes have no DC
+       path, so .ac and .noise would read an amplifier at a leakage-set
+       operating point.
+     - medium
+     - Each small-signal deck settles by a transient, holds those nodes
+       through 10 GOhm or more, writes its operating point and fails when an
+       output lies more than 10 mV from vocm.
+     - ota_loop, cm_loop and noise; ``tests/test_loop.py`` feeds a railed
+       operating point that must fail.
+     - covered
+   * - R9
+     - In sleep the ambient current has no path, so the photodiode charges
+       past both rails and WAKE must pull about 54 pC back.
+     - medium
+     - The clamp of R2, closed in sleep and power-down.
+     - wake starts from 1 ms of power-down under 0.3 uA of ambient.
+     - covered
+   * - R10
+     - The frame noise is 64 times the summing-node noise at one swap, about
+       0.85 mV against the 300 uV row, and meeting it needs about eight
+       times the input transconductance that the current row allows.
+     - high
+     - None within the current row. Current goes to gm1 first and the
+       crossover is kept at the least that settling allows.
+     - noise at every corner (row output_noise), an estimate from .noise.
+     - open
+   * - S1
+     - The summing node lags the output ramp by Cc/gm1 times its slope. At
+       25 nA that is about 0.17 mV on 40 pF, about 7 fC of each 125 fC LED
+       half, and after the swap it enters the reversed capacitor, so about
+       11% of the signal is lost at a 450 kHz crossover (about 5% over the
+       crossover in MHz).
+     - high
+     - See the design notes for the run that measured it and what was done.
+     - frames at every corner (rows gain and function).
+     - open
+   * - S2
+     - One routed supply for the sequencer: either nothing is gated, or the
+       isolation and synchroniser lose power in power-down.
+     - medium
+     - Shell and gated core as separate modules, each through the stock
+       flow on its own supply, and both routed netlists in the sleep bench.
+     - Not built yet: the header, isolation and flow are later parts.
+     - later
+   * - S3
+     - Ambient rejection is run only on nominal devices, while a few ns of
+       opening skew between the two swap directions leaves ambient charge in
+       every cycle.
+     - medium
+     - The commutator delays only its closing paths, and the opening set
+       opens through equal short paths. The opening skew is measured by
+       ``benches/commutator.sp``.
+     - A fixed-seed mismatch row with ambient is not built yet.
+     - open
+   * - S4
+     - Samples at tick 7 put the frame window one tick ahead of the
+       commutation edges. Its response differs from f(x) between the nulls
+       (0.50 at low frequency, 0.63 at x = 0.516, 2.08 at x = 1.516).
+     - medium
+     - Samples at the end of the LED-off half with equal short guards on
+       both swap directions, and a row comparing the model with f(x) between
+       the nulls.
+     - ``piglux/window.py`` and ``tests/test_window.py`` compute both
+       windows. The model and the sequencer change are not built yet.
+     - later
