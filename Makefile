@@ -7,9 +7,45 @@ RTL := rtl/sequencer.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all seq seq-gates clean
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON ?= python3
+JOBS ?= $(shell nproc)
+export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-all: seq seq-gates
+.PHONY: all setup seq seq-gates benches test signoff check frames clean
+
+all: setup seq seq-gates
+
+# Python packages, in a venv of the project's own
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# generated decks
+benches: setup
+	$(PYTHON) -m piglux.benches
+	$(PYTHON) -m piglux.commutator_bench
+
+# tests, then the whole sign-off; the open items are printed either way
+test: setup
+	$(PYTHON) -m piglux.benches --check
+	$(PYTHON) -m piglux.commutator_bench --check
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/piglux.toml -j $(JOBS); status=$$?; \
+	    echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: all test signoff
+
+# eight frames at the typical corner
+frames: all
+	signoff sim signoff/piglux.toml frames --corner tt
+	cat build/signoff/piglux.sim.frames/spec/table.md
 
 # Verilator library for d_cosim
 # vlnggen names the library after its .v argument, so a one-line .v file
@@ -56,4 +92,4 @@ $(SEQ)/sequencer_gates.spice: $(RTL) Makefile
 	sed -i -E 's/^(\.SUBCKT sequencer .*)$$/\1 vdd vss/I' $@
 
 clean:
-	rm -rf $(SEQ)
+	rm -rf $(SEQ) build/signoff

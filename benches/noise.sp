@@ -26,41 +26,50 @@ xsp vdd_bench 0 sample outp sp piglux_sampler
 xsn vdd_bench 0 sample outn sn piglux_sampler
 
 * holds for the floating nodes, set from the settled transient; poles below 2 Hz
-vhcmc hcmc 0 0
-rhcmc hcmc xdut.cmc 1e12
-vhsum hsum 0 dc 0 ac 1
+* The control node is held against the output common mode, as the refresh
+* holds it, so the operating point keeps a closed common-mode loop.
+rcm_mid_p outp out_mid 30g
+rcm_mid_n outn out_mid 30g
+vcmc_hold cmc_set out_mid -0.3
+rcmc_hold xdut.cmc cmc_set 40g
+vhsum hsum 0 dc {vdd/2} ac 1
 rhp pdp hsum 10g
 rhn pdn hsum 10g
-vha ha xdut.bota 0
-rha xdut.topa ha 10g
-vhb hb xdut.botb 0
-rhb xdut.topb hb 10g
+rha xdut.topa xdut.bota 100g
+rhb xdut.topb xdut.botb 100g
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(pdp)={vdd/2} v(pdn)={vdd/2} v(xdut.cmc)={vdd/2-0.3}
+.option itl1=2000 itl6=500
 
 .control
 set filetype=ascii
-save v(xdut.cmc) v(pdp) v(pdn) v(xdut.topa) v(xdut.bota) v(xdut.topb) v(xdut.botb) v(outp) v(outn)
+save v(xdut.cmc) v(pdp) v(pdn) v(outp) v(outn)
 tran 20n 100u
-let last = length(v(outp)) - 1
-let settled_cmc = v(xdut.cmc)[last]
-let settled_sum = (v(pdp)[last] + v(pdn)[last]) / 2
-let settled_a = v(xdut.topa)[last] - v(xdut.bota)[last]
-let settled_b = v(xdut.topb)[last] - v(xdut.botb)[last]
-alter vhcmc dc = settled_cmc
-alter vhsum dc = settled_sum
-alter vha dc = settled_a
-alter vhb dc = settled_b
+let last = length(time) - 1
+let out_end = (v(outp)[last] + v(outn)[last]) / 2
+let shift_end = v(xdut.cmc)[last] - out_end
+let sum_end = (v(pdp)[last] + v(pdn)[last]) / 2
+set out_v = "$&out_end"
+set shift_v = "$&shift_end"
+alter vcmc_hold dc = $&shift_end
+alter vhsum dc = $&sum_end
 save all
+
+* one correction takes out the drop that leakage leaves across the hold
+op
+let shift_fix = $shift_v + (v(outp) + v(outn)) / 2 - $out_v
+alter vcmc_hold dc = $&shift_fix
 op
 let outp = v(outp)
 let outn = v(outn)
 let vocm = v(xdut.xcmfb.vocm)
 print outp outn vocm
 write noise_op.raw outp outn vocm
+
 noise v(pdp,pdn) vhsum dec 20 10 100meg
-setplot noise1
+setplot noise2
 write noise_sum.raw onoise_spectrum
 noise v(outp,outn) vhsum dec 20 10 100meg
-setplot noise3
+setplot noise4
 write noise_out.raw onoise_spectrum
 .endc
 .end

@@ -69,8 +69,14 @@ rsum_hold_p pdp sum_set 10g
 rsum_hold_n pdn sum_set 10g
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(pdp)={vdd/2} v(pdn)={vdd/2} v(cmc)={vdd/2-0.3}
 
-* Default gmin across the switch junctions would bleed the held control node.
-.option gmin=1e-14 itl1=2000 itl6=500
+* first-stage and sink guesses
+.nodeset v(xdut.xota.stage1p)={vdd-0.65} v(xdut.xota.stage1n)={vdd-0.65} v(xdut.xota.load_gate)={vdd-0.67}
+.nodeset v(xdut.xota.sink_p)=0.62 v(xdut.xota.sink_n)=0.62 v(xdut.xota.tail)=0.44
+
+* With gmin at 1e-14 the operating point failed at slow_cold and quietly
+* became a transient one. The default gmin bleeds the held control node a
+* little, and the hold correction below takes that out.
+.option itl1=2000 itl6=500
 
 .control
 set filetype=ascii

@@ -14,7 +14,7 @@ xph2_inv ph2 vss vss vdd vdd ph2_b sky130_fd_sc_hd__inv_1 $ drives two small pfe
 xph2_buf ph2_b vss vss vdd vdd ph2_on sky130_fd_sc_hd__inv_1 $ two gate delays of non-overlap
 
 * vocm divider, 0.15 uA at tt
-xdiv_sw div_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against 12 MOhm
+xdiv_sw div_top pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, a standard one leaks 28 nA at fast_hot
 xdiv_top1 div_top div_a vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ quarter of 6 MOhm
 xdiv_top2 div_a div_b vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ quarter of 6 MOhm
 xdiv_top3 div_b div_c vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ quarter of 6 MOhm
@@ -26,18 +26,18 @@ xdiv_bot4 div_f vss vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ matches the up
 xvocm_dec vocm vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF absorbs the refresh charge
 
 * control reference
-* The diode has the current density of the OTA's control device at balance,
-* so vref is the control voltage that the refresh targets. Its current is
-* (vdd - Vgs)/R, so the output common mode moves by a few mV where that
-* current and the bias unit part across corners.
-xref_sw ref_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against 10 MOhm
+* The diode has about the current density of the OTA's control device at
+* balance, so vref is the control voltage that the refresh targets. Its
+* current is (vdd - Vgs)/R, so the output common mode moves by a few mV
+* where that current and the bias unit part across corners.
+xref_sw ref_top pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, a standard one leaks 16 nA at fast_hot
 xref_r1 ref_top ref_a vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
 xref_r2 ref_a ref_b vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
 xref_r3 ref_b ref_c vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
 xref_r4 ref_c ref_d vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
 xref_r5 ref_d ref_e vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
 xref_r6 ref_e vref vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
-xref_diode vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.125 uA, density of the OTA's xcm_ctrl
+xref_diode vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.125 uA, near the density of the OTA's xcm_ctrl
 xvref_dec vref vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF absorbs the refresh charge
 
 * sense and hold

@@ -3,12 +3,12 @@
 .subckt piglux_ota vdd vss pd inp inn outp outn cmc vbn vbp vcn vcp
 
 * power-down polarity
-xpd_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only
-xpd_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic only
+xpd_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a 0.15 um pair leaks 21 nA at fast_hot
+xpd_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for leakage, drives only gates
 
 * tail
-xtail_cas tail vcn tail_mid vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=38 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the mirror, so vcn leaves it 0.2 V of drain
-xtail tail_mid vbn tail_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=38 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 38 bias units, about 8.3 uA at tt after its low drain voltage
+xtail_cas tail vcn tail_mid vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=46 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the mirror, so vcn leaves it 0.2 V of drain
+xtail tail_mid vbn tail_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=46 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 46 bias units, about 10 uA at tt after its low drain voltage
 xtail_sw tail_src pd_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, under 1 mV drop
 
 * input pair
@@ -40,10 +40,10 @@ xrep_cas_p load_gate casc_gate rep_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=
 xrep_cas_n load_gate casc_gate rep_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one cascode finger
 
 * common-mode control, the other 20%
-* The limit keeps a common-mode kick at a swap from flooding the loads and
-* eating the slew current. Its drain drop is part of the control offset.
-xcm_ctrl load_gate cmc cm_limit vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ current density of the CMFB reference diode
-xcm_limit cm_limit vbn mirror_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit, about 3x the working current
+* The control current at balance fixes cmc, and with it the output sinks on
+* cmc below. The drain drop of the limit is part of the control offset.
+xcm_ctrl load_gate cmc cm_limit vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ sized so cmc at balance equals vref within 3 mV
+xcm_limit cm_limit vbn mirror_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit, about twice the working current
 
 * start-up pull-downs
 * With the reset closed the inputs follow the outputs, so outputs resting at
@@ -57,29 +57,47 @@ xstart_n stage1n detect start_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 xstart_sink_p start_p vbn mirror_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, wins over the loads at start
 xstart_sink_n start_n vbn mirror_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units
 
+* stage-one clamp
+* Slewing after a swap drives one first-stage node nearly to vdd, and the
+* time it takes to come back shows up as overshoot. The diodes hold the two
+* nodes within one lvt threshold of each other and stay off in linear use.
+xclamp_p stage1p stage1p stage1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, subthreshold below 0.1 V
+xclamp_n stage1n stage1n stage1p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xclamp_p
+
+* output supply
+xout_sw out_src pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ hvt for leakage, a few mV drop at rest
+
 * output stage, outp side
 * Each feeder copies an eighth of its output pmos into the opposite sink
-* diode, so a falling output pulls harder when the other one pushes.
-xout_pp outp stage1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight feeder units, 2 uA at rest
-xfeed_p sink_n stage1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeder unit
+* diode, and five sink units give the falling output 5/8 of the rising
+* one's current, so a large swing lifts the output common mode little.
+xout_pp outp stage1p out_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight feeder units, about 2.4 uA at rest
+xfeed_p sink_n stage1p out_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeder unit
 xsink_diode_p sink_p sink_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-xout_np outp sink_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two sink units leave the common-mode gain positive
-xfix_p outp vbn mirror_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six bias units set the rest current at 4/3 of it
+xout_np outp sink_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five units leave 3/8 of the pmos gm for the common mode
+xfix_p outp vbn mirror_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit of fixed rest current
+
+* output common-mode sink, outp side
+* A second common-mode path straight into the output. The path through the
+* first stage alone was too slow to hold the output common mode during a
+* swap, and the common-mode dip then starved the tail.
+xcm_out_p outp cmc mirror_src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.6 uA at balance, the fast path's gm
 
 * output stage, outn side
-xout_pn outn stage1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xout_pp
-xfeed_n sink_p stage1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xfeed_p
+xout_pn outn stage1n out_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xout_pp
+xfeed_n sink_p stage1n out_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xfeed_p
 xsink_diode_n sink_n sink_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsink_diode_p
-xout_nn outn sink_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xout_np
-xfix_n outn vbn mirror_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xfix_p
+xout_nn outn sink_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xout_np
+xfix_n outn vbn mirror_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xfix_p
+xcm_out_n outn cmc mirror_src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xcm_out_p
 
 xmirror_sw mirror_src pd_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, under 1 mV drop
 
 * Miller compensation
-xcc_p stage1p zero_p sky130_fd_pr__cap_mim_m3_1 w=52.75 l=52.75 $ 5.6 pF puts the crossover near 450 kHz at tt with beta 0.19
-xrz_p zero_p outp vss sky130_fd_pr__res_high_po w=0.35 l=65 $ about 60 kOhm puts the zero in the left half plane near 1 MHz
-xcc_n stage1n zero_n sky130_fd_pr__cap_mim_m3_1 w=52.75 l=52.75 $ matches xcc_p
-xrz_n zero_n outn vss sky130_fd_pr__res_high_po w=0.35 l=65 $ matches xrz_p
+xcc_p stage1p zero_p sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF puts the crossover near 1 MHz at tt
+xrz_p zero_p outp vss sky130_fd_pr__res_high_po w=0.35 l=76 $ about 70 kOhm, a left-half-plane zero near 1 MHz for phase
+xcc_n stage1n zero_n sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ matches xcc_p
+xrz_n zero_n outn vss sky130_fd_pr__res_high_po w=0.35 l=76 $ matches xrz_p
 
 * power-down clamps
 xoff_stage_p stage1p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clamp only

@@ -1,0 +1,133 @@
+Design notes
+============
+
+Each entry is a failure met while building the channel, with its cause and
+the fix. Figures come from schematic simulations at the corner named.
+
+Commutator and capacitors
+-------------------------
+
+Opening skew from the input threshold
+   With a kit ``inv_1`` at the swap input the two swap directions opened
+   0.60 ns apart at tt. The kit inverter switches near 0.43 vdd because of its
+   high-threshold PMOS, so a 5 ns swap edge crosses it early when rising and
+   late when falling, and no kit gate tracks vdd/2 over the corners. We built
+   the first inverter from standard-threshold devices, which brought the skew
+   to 0.09 ns at tt and 0.23 ns at slow_cold.
+
+Leakage of that inverter
+   A single 0.15 um PMOS leaked about 130 nA at fast_hot while swap was high,
+   more than the whole always-on budget. Both sides of the inverter are now
+   stacks of two devices (1.5 nA).
+
+Standard-threshold gates too resistive
+   Near vdd/2 at slow_cold, standard-threshold TGs stayed above 10 kOhm even
+   at 6/12 um. The commutator, reset and clamp gates use low-threshold
+   devices, 2.17 kOhm at slow_cold with 4 um and 6 um widths.
+
+Non-overlap too short at fast_hot
+   The first delay loads (0.21 pF) gave 7.2 ns of non-overlap at fast_hot
+   against 10 ns. Loads of 0.35 pF give 12.1 ns at fast_hot and 42 ns at
+   slow_cold.
+
+On-resistance read during a settling step
+   The bench first read one gate at 2.28 kOhm in place of 2.17 kOhm, because
+   its test window began 200 ns after a swap that moves a bottom plate by
+   1.12 V. The windows now start 500 ns after each swap and 400 ns after each
+   output step.
+
+OTA and common-mode feedback
+----------------------------
+
+Outputs latched at a rail
+   With the reset closed the inputs follow the outputs, so low outputs starve
+   the NMOS input pair and the loop stays there. An input-low detector pulls
+   the first stage down until the inputs rise, and replica-fed loads make a
+   starved pair starve its loads too.
+
+Start-up stuck at slow_cold
+   The first start device was a PMOS gated from the inputs, whose threshold
+   (about 1.1 V at ss and 0 C) was too high to turn it on. An NMOS detector
+   replaced it.
+
+Slow common-mode start-up
+   The power-down state, with outputs and cmc at vss, matches the balanced
+   charge of the sense divider only when its ratio is near vref/vocm. With a
+   4 pF hold capacitor the ratio was 0.27. A 1 pF hold gives about 0.6.
+
+Positive common-mode feedback through the summing nodes
+   The common-mode return ratio started near +170 deg at tt and fast_hot.
+   The input common mode reached the output common mode with a gain of +3.85,
+   and that path closes through Cf and the floating summing nodes. The
+   uncascoded tail and width mismatch between replica and pair fingers caused
+   it. A tail cascode on vcn, identical replica fingers and a cascode on the
+   cascode-gate source bring the gain to 0.34.
+
+Low DC gain at fast_hot
+   75 dB, because the first-stage loads had only 0.35 V across them. Loads of
+   L = 3 um and an output stage of L = 2 um restore 80 dB.
+
+Class-AB rest current off by 50% at fast_hot
+   Narrow-width threshold differences between feeder and output fingers.
+   Identical unit fingers fixed it, with the sink-mirror share cut to 25% to
+   keep the second stage's common-mode gain positive.
+
+Swap slewing starved by the common-mode loop
+   Each swap lifted the floating summing-node common mode by about 0.25 V,
+   and the CMFB then drove the first-stage loads hard and took the slew
+   current. Limiting the cmc device to one bias unit brought the residual at
+   tt from 453 mV to 22 mV, still far from 1 mV.
+
+Bias
+----
+
+Beta multiplier without its loop
+   In the first draft the drain of the fourfold NMOS sat on a stray net, so
+   the core had no loop and the start-up branch carried all the current. The
+   drain now sits on vbp.
+
+Long PMOS segments at ss
+   W = 0.42 um, L = 20 um PMOS devices stop the BSIM4 model at ss with
+   "Pclm not positive". Segments of L = 8 um or less in series are used.
+
+Read current ringing in the start-up bench
+   The bench's read currents stepped by 25% under trapezoidal integration.
+   The deck uses gear integration.
+
+Sequencer
+---------
+
+d_cosim bit order
+   Wired least significant bit first, the clock landed on a cycles bit and
+   every output stayed low. d_cosim takes each vector most significant bit
+   first, and the part lists them so.
+
+Library name from vlnggen
+   Given only .sv files, vlnggen wrote a library named ``.so``. The Makefile
+   passes a one-line .v file that includes the sources.
+
+Clock running into power-down
+   With clk reaching every flop in power-down the sleep current was 236 nA at
+   tt. A latch clock gate, enabled from the synchronised pd, stops the core's
+   clock.
+
+Reset at time zero in Verilator
+   With the gated clock, pd held high from time zero never reset the flops
+   in Verilator, so rst was low in sleep. The library is built with
+   ``--x-initial-edge``, which gives the time-zero edges of an event
+   simulator.
+
+State encoding in Yosys
+   Yosys recoded the state machine one-hot, so unused codes no longer decoded
+   to SLEEP. Synthesis runs with ``-nofsm``, and abc may not pick the lpflow
+   isolation cells.
+
+Channel benches
+---------------
+
+Small-signal deck held at a rail
+   The first noise deck held cmc at a fixed source after the settling
+   transient. That opens the common-mode loop at DC, and the operating point
+   put both outputs at 1.73 V. cmc is now held against the output common
+   mode, as the refresh holds it, and the deck's operating point lies within
+   4 mV of vocm at tt.
