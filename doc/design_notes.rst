@@ -78,6 +78,42 @@ Swap slewing starved by the common-mode loop
    current. Limiting the cmc device to one bias unit brought the residual at
    tt from 453 mV to 22 mV, still far from 1 mV.
 
+Common-mode kick at every swap
+   The first cut left a 22 mV residual at tt and 138 mV at slow_cold 3.75 us
+   after the largest swap, and its frames at slow_cold gave 18.8 mV/nA. The
+   kick did not come from commutator charge. The charge-sharing jump at the
+   swap coupled through Cc into the first stage, and the class-AB stage then
+   slewed down with a quarter of its pull-up, so the output common mode rose
+   by 0.25 to 0.4 V. The floating summing nodes followed through Cf, the slow
+   common-mode loop drove a first-stage node near vdd, and at slow_cold the
+   undershoot that followed starved the tail. A 5/8 sink ratio, a direct
+   common-mode sink on each output driven from cmc and a clamp between the
+   first-stage nodes bring the residual to 0.43 mV at slow_cold.
+
+Loop too slow for the signal
+   With a 440 kHz crossover the summing node lags the LED ramp by Cc/gm1
+   times its slope, and that charge enters the reversed capacitor at the next
+   swap. Four-cycle frames at 25 nA read 0.0903 V against 0.100 V. Cc went
+   from 5.6 to 2.5 pF and the tail from 38 to 46 units, for a crossover of
+   0.87 to 1.27 MHz over the corners at 68 deg of margin. The same frames now
+   read 0.0965 V.
+
+Common-mode margin lost with the halved Cc
+   A 6/8 sink ratio left too little common-mode transconductance at the
+   output, and the common-mode margin fell to 46 to 51 deg. The 5/8 ratio
+   with the direct sinks gives 76 to 82 deg.
+
+Operating point lost with a small gmin
+   With gmin = 1e-14 the loop decks' operating point failed at slow_cold and
+   ngspice fell back to a transient one with the outputs 0.2 V off. The
+   decks use the default gmin and correct the hold once for what it bleeds.
+
+Power-down leakage of OTA and CMFB
+   80 nA at fast_hot, from a 0.15 um pd inverter (21 nA), the CMFB divider
+   and reference switches (28 and 16 nA) and the output PMOS leaking into the
+   parked outputs. A longer inverter, high-threshold switches and a
+   high-threshold header on the output PMOS sources bring it under 0.5 nA.
+
 Bias
 ----
 

@@ -74,8 +74,10 @@ listed in ``signoff/pending``).
      - pfet_01v8_hvt header on the sequencer domain, kit isolation cells
        holding the outputs at their SLEEP values, synchroniser and clock gate
        always on.
-     - sleep at fast_hot. The first cut simulates the ungated netlist; the
-       header and isolation are not built yet.
+     - sleep at every corner (row powerdown_current). The first cut
+       simulates the synthesised sequencer without a header, with a latch
+       clock gate, and meets the row at fast_hot. The header and isolation
+       are not built yet.
      - later
    * - R7
      - pd released asynchronously with clk running violates recovery about
@@ -121,9 +123,11 @@ listed in ``signoff/pending``).
        11% of the signal is lost at a 450 kHz crossover (about 5% over the
        crossover in MHz).
      - high
-     - See the design notes for the run that measured it and what was done.
+     - The loop crossover went from 0.36 to 0.52 MHz in the first cut to
+       0.87 to 1.27 MHz, which cuts the loss to about 5%. Four-cycle frames
+       at 25 nA read 0.0903 V before and 0.0965 V after, against 0.100 V.
      - frames at every corner (rows gain and function).
-     - open
+     - covered
    * - S2
      - One routed supply for the sequencer: either nothing is gated, or the
        isolation and synchroniser lose power in power-down.
@@ -140,7 +144,9 @@ listed in ``signoff/pending``).
      - The commutator delays only its closing paths, and the opening set
        opens through equal short paths. The opening skew is measured by
        ``benches/commutator.sp``.
-     - A fixed-seed mismatch row with ambient is not built yet.
+     - ``benches/commutator.sp`` at every corner (row
+       commutator_open_skew). A fixed-seed mismatch row of ambient rejection
+       is not built yet.
      - open
    * - S4
      - Samples at tick 7 put the frame window one tick ahead of the

@@ -1,0 +1,346 @@
+Piglux PPG receiver channel
+===========================
+
+Piglux turns the photocurrent of an external photodiode into a differential
+voltage for an ADC. The photodiode floats across the two summing nodes of a
+fully differential integrator with two 10 pF MIM capacitors in its feedback.
+A commutator exchanges the capacitors between the two halves of the amplifier
+at every half period of a 100 kHz cycle. The LED is on only in the first half
+of each cycle, so its charge always lands the same way round, while ambient
+light arrives in both halves and integrates down as much as it integrates up.
+After N cycles the output is
+
+   v = 2 I_LED N T_on / Cf
+
+which is 32 mV/nA for N = 32, T_on = 5 us and Cf = 10 pF, or 0.8 V for
+25 nA. The amplifier, its common-mode feedback and the bias are powered only
+while a frame runs.
+
+All figures below come from schematic simulations in ngspice with the kit's
+models, run by ``signoff run signoff/piglux.toml`` (the run is named with
+each table). Nothing has been drawn or extracted yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - pd
+     - in
+     - power-down, active high, asynchronous
+   * - clk
+     - in
+     - 800 kHz frame clock; a tick is one period (1.25 us)
+   * - start
+     - in
+     - frame request, sampled in SLEEP
+   * - cycles[5:0]
+     - in
+     - cycles a frame, 1 to 32; 0 and values above 32 read as 32
+   * - pdp, pdn
+     - analog
+     - photodiode terminals, the summing nodes
+   * - outp, outn
+     - analog
+     - differential output, for a 2 pF sampler a side
+   * - led_on
+     - out
+     - LED driver enable, high in ticks 0 to 3 of each cycle
+   * - sample
+     - out
+     - ADC track; its falling edge samples
+   * - ready
+     - out
+     - the end-of-frame sample is held
+
+Frame
+-----
+
+A frame starts when start is high in SLEEP. The sequencer enables the bias
+and runs the common-mode feedback for 24 ticks (WAKE) with the reset and the
+photodiode clamp closed. The reset opens at tick 2 of cycle 0, in the middle
+of an LED-on half, so the ambient charge on each capacitor swings evenly
+about zero. The capacitors are exchanged at ticks 0 and 4 of every cycle, the
+common-mode feedback switches at ticks 1 and 5, and the ADC tracks in ticks 5
+and 6 and samples at tick 7 of cycle 0 and of cycle N. The frame output is
+the end sample minus the post-reset sample. Two ticks later ready rises and
+the channel sleeps again. With cycles = 32 a frame takes 290 ticks, 362.5 us,
+from start to ready.
+
+Characteristics
+---------------
+
+Figures from ``signoff run signoff/piglux.toml`` on the schematic, at tt,
+slow_cold and fast_hot. The dark output gives the 3 sigma band of 30
+fixed-seed mismatch samples. The noise row is an estimate from .noise. The
+last five rows are the project's own, from the plan's budgets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - slow_cold
+     - fast_hot
+     - worst
+     - status
+   * - gain
+     - 0.68 to 0.92
+     - V
+     - 0.7963
+     - 0.6838
+     - 0.9153
+     - 0.6838 at slow_cold
+     - met, schematic
+   * - ambient_rejection
+     - <= 0.25
+     - nA
+     - 0.06316
+     - 0.09325
+     - 0.06294
+     - 0.09325 at slow_cold
+     - met, schematic
+   * - dark_output
+     - -16 to 16
+     - mV
+     - -4.063 / 4.976
+     - -3.89 / 3.81
+     - -4.781 / 5.907
+     - 5.907 at fast_hot (3sigma of 30 samples)
+     - met, schematic
+   * - output_noise
+     - <= 300
+     - uV rms
+     - 2247
+     - 2056
+     - 2445
+     - 2445 at fast_hot
+     - missed, schematic
+   * - active_current
+     - <= 20
+     - uA
+     - 17.53
+     -  
+     -  
+     - 17.53 at tt
+     - met, schematic
+   * - powerdown_current
+     - <= 100
+     - nA
+     - 29.33
+     - 23.26
+     - 58.65
+     - 58.65 at fast_hot
+     - met, schematic
+   * - wake_up
+     - <= 50
+     - us
+     - 41.35
+     - 41.35
+     - 41.35
+     - 41.35 at tt
+     - met, schematic
+   * - function_typical
+     - <= 15
+     - % of 0.8 V
+     - 0.6916
+     -  
+     -  
+     - 0.6916 at tt
+     - met, schematic
+   * - function
+     - <= 15
+     - % of 0.8 V
+     - 0.6916
+     - 14.84
+     - 14.41
+     - 14.84 at slow_cold
+     - met, schematic
+   * - ota_stability
+     - >= 60
+     - deg
+     - 68.56
+     - 68.09
+     - 67.89
+     - 67.89 at fast_hot
+     - met, schematic
+   * - ota_reset_stability
+     - >= 45
+     - deg
+     - 103.9
+     - 99.46
+     - 124.9
+     - 99.46 at slow_cold
+     - met, schematic
+   * - cm_stability
+     - >= 45
+     - deg
+     - 78.27
+     - 82.43
+     - 75.64
+     - 75.64 at fast_hot
+     - met, schematic
+   * - bias_startup
+     - >= 100
+     - nA
+     - 247.7
+     - 197.2
+     - 326.2
+     - 197.2 at slow_cold
+     - met, schematic
+   * - model_agreement
+     - -3 to 3
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - sequencer_bench
+     - <= 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - sequencer_reset
+     - <= 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - sequencer_setup_slack
+     - >= 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - sequencer_hold_slack
+     - >= 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - sequencer_routing
+     - <= 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - ambient_rejection_0u5
+     - <= 0.25 (stretch)
+     - nA
+     - 0.1246
+     - 0.09136
+     - 0.1437
+     - 0.1437 at fast_hot
+     - met, schematic
+   * - model_tone_rejection
+     - <= 5 (stretch)
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - commutator_on_resistance
+     - <= 3500
+     - Ohm
+     - 858.6
+     - 2174
+     - 777.1
+     - 2174 at slow_cold
+     - met, schematic
+   * - commutator_nonoverlap_min
+     - >= 10
+     - ns
+     - 20.21
+     - 41.92
+     - 12.06
+     - 12.06 at fast_hot
+     - met, schematic
+   * - commutator_nonoverlap_max
+     - <= 50
+     - ns
+     - 20.23
+     - 41.98
+     - 12.09
+     - 41.98 at slow_cold
+     - met, schematic
+   * - commutator_open_skew
+     - <= 1
+     - ns
+     - 0.08485
+     - 0.2312
+     - 0.09489
+     - 0.2312 at slow_cold
+     - met, schematic
+   * - swap_settling
+     - <= 1
+     - mV
+     - 0.01526
+     - 0.4263
+     - 0.007683
+     - 0.4263 at slow_cold
+     - met, schematic
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate.
+The noise bench holds the channel in one swap state after a settling
+transient and runs .noise to the differential summing node and to the
+differential output. At every exchange the summing-node voltage is frozen
+into the capacitor charge, and because the capacitors alternate each of the
+2N exchanges enters the frame twice, scaled by 2 Cpd / Cf = 4. The estimate
+is
+
+   v_n = sqrt( (2 sqrt(2N) x 2 Cpd / Cf)^2 v_sum^2 + 2 v_out^2 )
+
+where v_sum and v_out are the integrated summing-node and output noise. For
+N = 32 the first factor is 64. The photocurrent's own shot noise sets a floor
+that no circuit removes: 0.3 uA of ambient integrated for 320 us gives
+sqrt(q I T) = 3.9 fC rms a capacitor, which is 0.78 mV rms at the
+differential output.
+
+Frequency response
+------------------
+
+The frame weights the photocurrent by +1 in the LED-on half and by -1 in the
+LED-off half of each cycle. For a window that starts and ends on commutation
+edges, the response to a tone at x times the modulation frequency f_m is the
+correlated sinc f(x) = sin(pi N x) / (pi N x) tan(pi x / 2), with nulls at
+every multiple of 1/N from f_m and windows at the odd harmonics.
+``doc/window_response.png`` shows it, computed by ``piglux.window`` with no
+circuit. The samples at tick 7 put the window one tick ahead of the edges,
+which changes the response between the nulls (0.50 of f(x) at low
+frequency, 2.08 at x = 1.516). This is listed as open.
+
+Plots
+-----
+
+- ``frames_transfer.png``: frame output against LED current at the three
+  corners, with and without 0.3 uA of ambient.
+- ``frame_start.png``: the outputs and the summing-node difference over the
+  first cycles of the 25 nA frame at tt.
+- ``loop_gain.png``: the integrating loop's return ratio at the three
+  corners.
+- ``window_response.png``: the frame window's response.

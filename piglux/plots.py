@@ -1,0 +1,116 @@
+"""Datasheet plots from the runs of `signoff run signoff/piglux.toml`.
+
+Each plot names the run it comes from and says that it is the schematic.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import frames, loop, window  # noqa: E402
+from .raw import read_one  # noqa: E402
+
+CORNERS = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
+STYLE = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
+
+
+def _save(figure, path, source):
+    figure.text(0.99, 0.01, source, ha="right", va="bottom", fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def transfer(runs, out):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    currents = np.array([0, 25])
+    axes.plot(currents, currents * 0.032, "k--", lw=1, label="32 mV/nA")
+    for corner, vdd in CORNERS.items():
+        found = frames.frames(read_one(runs / "frames" / corner / "frames.raw", "transient"), vdd)
+        for ambient, marker in ((0.0, "o"), (0.3, "x")):
+            chosen = [frame for frame in found if abs(frame.iamb_ua - ambient) < 1e-6]
+            axes.plot([frame.iled_na for frame in chosen], [frame.out for frame in chosen], marker, color=STYLE[corner],
+                      label=f"{corner}, {ambient:g} uA ambient")
+    axes.set_xlabel("LED photocurrent (nA)")
+    axes.set_ylabel("frame output, differential (V)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    _save(figure, out / "frames_transfer.png", "signoff run, frames bench, schematic")
+
+
+def waveform(runs, out):
+    plot = read_one(runs / "frames" / "tt" / "frames.raw", "transient")
+    found = frames.frames(plot, CORNERS["tt"])
+    frame = max(found, key=lambda item: (item.iled_na, -item.iamb_ua))
+    time = plot["time"]
+    inside = (time > frame.opened - 5e-6) & (time < frame.opened + 45e-6)
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    start = frame.opened
+    axes[0].plot((time[inside] - start) * 1e6, plot["outp"][inside], label="outp")
+    axes[0].plot((time[inside] - start) * 1e6, plot["outn"][inside], label="outn")
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=7)
+    axes[0].grid(alpha=0.3)
+    axes[1].plot((time[inside] - start) * 1e6, (plot["pdp"][inside] - plot["pdn"][inside]) * 1e3, "C2")
+    axes[1].set_ylabel("pdp - pdn (mV)")
+    axes[1].set_xlabel(f"time from reset release (us), {frame.iled_na:g} nA")
+    axes[1].grid(alpha=0.3)
+    _save(figure, out / "frame_start.png", "signoff run, frames bench at tt, schematic")
+
+
+def loop_gain(runs, out):
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for corner in CORNERS:
+        plot = read_one(runs / "ota_loop" / corner / "ota_int_ac.raw", "ac")
+        frequency, gain = np.real(plot["frequency"]), plot["loopgain"]
+        margin, crossover, _ = loop.margin(frequency, gain)
+        phase = np.degrees(np.unwrap(np.angle(gain)))
+        phase -= 360 * np.round(phase[0] / 360)
+        axes[0].semilogx(frequency, 20 * np.log10(np.abs(gain)), color=STYLE[corner],
+                         label=f"{corner}: {crossover / 1e6:.2f} MHz, {margin:.0f} deg")
+        axes[1].semilogx(frequency, phase, color=STYLE[corner])
+    axes[0].axhline(0, color="k", lw=0.8)
+    axes[0].set_ylabel("|T| (dB)")
+    axes[0].legend(fontsize=7)
+    axes[1].set_ylabel("phase of T (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    for one in axes:
+        one.grid(alpha=0.3, which="both")
+    _save(figure, out / "loop_gain.png", "signoff run, ota_loop bench integrating, schematic")
+
+
+def response(out):
+    x = np.linspace(0.02, 3.2, 700)
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.plot(x, [window.relative(value) for value in x], label="window on the commutation edges, f(x)")
+    axes.plot(x, [window.relative(value, offset_ticks=-1) for value in x], label="window sampled at tick 7")
+    axes.set_yscale("log")
+    axes.set_ylim(1e-3, 1.2)
+    axes.set_xlabel("x = f / f_m")
+    axes.set_ylabel("response / response at f_m")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    _save(figure, out / "window_response.png", "computed by piglux.window, no circuit")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--runs", default="build/signoff/piglux/spec", help="the spec folder of a signoff run")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    runs, out = Path(args.runs), Path(args.out)
+    transfer(runs, out)
+    waveform(runs, out)
+    loop_gain(runs, out)
+    response(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
