@@ -41,11 +41,11 @@ def test_no_crossover_fails():
 
 def test_railed_operating_point_fails():
     with pytest.raises(loop.LoopError):
-        loop.check_operating_point(raw.read_one(CASES / "railed_op.raw"))
+        loop.check_operating_point(raw.read_one(CASES / "railed_op_raw.txt"))
 
 
 def test_settled_operating_point_passes():
-    assert loop.check_operating_point(raw.read_one(CASES / "good_op.raw")) == pytest.approx(3e-3, abs=1e-9)
+    assert loop.check_operating_point(raw.read_one(CASES / "good_op_raw.txt")) == pytest.approx(3e-3, abs=1e-9)
 
 
 def _ac_file(path, frequency, gain):
@@ -59,9 +59,9 @@ def _ac_file(path, frequency, gain):
 def test_main_refuses_railed_deck(tmp_path, capsys):
     frequency = np.logspace(0, 8, 161)
     _ac_file(tmp_path / "cm_ac.raw", frequency, two_pole(frequency, 1e3, 400, 1e6))
-    shutil.copy(CASES / "railed_op.raw", tmp_path / "cm_op.raw")
+    shutil.copy(CASES / "railed_op_raw.txt", tmp_path / "cm_op.raw")
     assert loop.main(["--common-mode", str(tmp_path)]) == 1
     assert "operating point is off" in capsys.readouterr().err
-    shutil.copy(CASES / "good_op.raw", tmp_path / "cm_op.raw")
+    shutil.copy(CASES / "good_op_raw.txt", tmp_path / "cm_op.raw")
     assert loop.main(["--common-mode", str(tmp_path)]) == 0
     assert "pm_deg = " in capsys.readouterr().out
