@@ -95,6 +95,10 @@ def _one(found, iled_na, iamb_ua):
 
 def figures(found, cycles=32):
     """Gain, ambient shift, worst error and active current of a set of frames."""
+    leds = sorted({frame.iled_na for frame in found})
+    for ambient in sorted({frame.iamb_ua for frame in found}):
+        for led in leds:
+            _one(found, led, ambient)
     gain = GAIN_V_PER_NA_CYCLE * cycles
     values = {}
     for frame in found:

@@ -61,3 +61,9 @@ def test_no_frame_fails():
     plot.vectors["rst"] = np.full_like(plot["time"], VDD)
     with pytest.raises(frames.FrameError):
         frames.frames(plot, VDD)
+
+
+def test_missing_frame_fails():
+    found = frames.frames(frame_run(EIGHT, step=0.125e-6), VDD)
+    with pytest.raises(frames.FrameError):
+        frames.figures(found[:5] + found[6:])
