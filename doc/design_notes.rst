@@ -167,3 +167,11 @@ Small-signal deck held at a rail
    put both outputs at 1.73 V. cmc is now held against the output common
    mode, as the refresh holds it, and the deck's operating point lies within
    4 mV of vocm at tt.
+
+Noise deck without spectra
+   The first noise deck gave its input source no AC value, so ngspice aborted
+   the .noise runs. The source now has ``ac 1``. The spectra are read from the
+   plots named noise2 and noise4, which is where ngspice puts them after the
+   settling transient and the two operating points. The post script reads
+   each file as a noise spectral density plot and fails on any other, so a
+   shift in that numbering stops the run rather than giving a wrong figure.
