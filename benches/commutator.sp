@@ -50,7 +50,8 @@ cw_botb botb 0 20f
 
 .tran 0.5n 12.2u 0 2n
 .save v(swap) v(sum_p) v(sum_n) v(out_p) v(out_n) v(topa) v(bota) v(topb) v(botb)
-+ v(xcomm.gate_a) v(xcomm.gate_a_b) v(xcomm.gate_b) v(xcomm.gate_b_b) i(vdd)
++ v(xcomm.gate_a) v(xcomm.gate_a_b) v(xcomm.gate_b) v(xcomm.gate_b_b)
++ v(xcomm.gate_a_bot) v(xcomm.gate_a_bot_b) v(xcomm.gate_b_bot) v(xcomm.gate_b_bot_b) i(vdd)
 
 * on-resistance of every gate at each output level
 .meas tran plate0_a_topa_mid find v(topa) at=0.595u
@@ -179,48 +180,67 @@ cw_botb botb 0 20f
 .meas tran swap_rise0 when v(swap)={vcm} rise=1 td=1.8u
 .meas tran a_n_open0 when v(xcomm.gate_a)={vcm} fall=1 td=1.8u
 .meas tran a_p_open0 when v(xcomm.gate_a_b)={vcm} rise=1 td=1.8u
+.meas tran a_nb_open0 when v(xcomm.gate_a_bot)={vcm} fall=1 td=1.8u
+.meas tran a_pb_open0 when v(xcomm.gate_a_bot_b)={vcm} rise=1 td=1.8u
 .meas tran b_n_close0 when v(xcomm.gate_b)={vcm} rise=1 td=1.8u
 .meas tran b_p_close0 when v(xcomm.gate_b_b)={vcm} fall=1 td=1.8u
 .meas tran swap_fall0 when v(swap)={vcm} fall=1 td=3.7u
 .meas tran b_n_open0 when v(xcomm.gate_b)={vcm} fall=1 td=3.7u
 .meas tran b_p_open0 when v(xcomm.gate_b_b)={vcm} rise=1 td=3.7u
+.meas tran b_nb_open0 when v(xcomm.gate_b_bot)={vcm} fall=1 td=3.7u
+.meas tran b_pb_open0 when v(xcomm.gate_b_bot_b)={vcm} rise=1 td=3.7u
 .meas tran a_n_close0 when v(xcomm.gate_a)={vcm} rise=1 td=3.7u
 .meas tran a_p_close0 when v(xcomm.gate_a_b)={vcm} fall=1 td=3.7u
 .meas tran open_rise0 param='max(a_n_open0, a_p_open0) - swap_rise0'
 .meas tran open_fall0 param='max(b_n_open0, b_p_open0) - swap_fall0'
-.meas tran gap_rise0 param='min(b_n_close0, b_p_close0) - max(a_n_open0, a_p_open0)'
-.meas tran gap_fall0 param='min(a_n_close0, a_p_close0) - max(b_n_open0, b_p_open0)'
+.meas tran gap_rise0 param='min(b_n_close0, b_p_close0) - max(a_nb_open0, a_pb_open0)'
+.meas tran gap_fall0 param='min(a_n_close0, a_p_close0) - max(b_nb_open0, b_pb_open0)'
+.meas tran lead_rise0 param='min(a_nb_open0, a_pb_open0) - max(a_n_open0, a_p_open0)'
+.meas tran lead_fall0 param='min(b_nb_open0, b_pb_open0) - max(b_n_open0, b_p_open0)'
 .meas tran swap_rise1 when v(swap)={vcm} rise=1 td=5.8u
 .meas tran a_n_open1 when v(xcomm.gate_a)={vcm} fall=1 td=5.8u
 .meas tran a_p_open1 when v(xcomm.gate_a_b)={vcm} rise=1 td=5.8u
+.meas tran a_nb_open1 when v(xcomm.gate_a_bot)={vcm} fall=1 td=5.8u
+.meas tran a_pb_open1 when v(xcomm.gate_a_bot_b)={vcm} rise=1 td=5.8u
 .meas tran b_n_close1 when v(xcomm.gate_b)={vcm} rise=1 td=5.8u
 .meas tran b_p_close1 when v(xcomm.gate_b_b)={vcm} fall=1 td=5.8u
 .meas tran swap_fall1 when v(swap)={vcm} fall=1 td=7.7u
 .meas tran b_n_open1 when v(xcomm.gate_b)={vcm} fall=1 td=7.7u
 .meas tran b_p_open1 when v(xcomm.gate_b_b)={vcm} rise=1 td=7.7u
+.meas tran b_nb_open1 when v(xcomm.gate_b_bot)={vcm} fall=1 td=7.7u
+.meas tran b_pb_open1 when v(xcomm.gate_b_bot_b)={vcm} rise=1 td=7.7u
 .meas tran a_n_close1 when v(xcomm.gate_a)={vcm} rise=1 td=7.7u
 .meas tran a_p_close1 when v(xcomm.gate_a_b)={vcm} fall=1 td=7.7u
 .meas tran open_rise1 param='max(a_n_open1, a_p_open1) - swap_rise1'
 .meas tran open_fall1 param='max(b_n_open1, b_p_open1) - swap_fall1'
-.meas tran gap_rise1 param='min(b_n_close1, b_p_close1) - max(a_n_open1, a_p_open1)'
-.meas tran gap_fall1 param='min(a_n_close1, a_p_close1) - max(b_n_open1, b_p_open1)'
+.meas tran gap_rise1 param='min(b_n_close1, b_p_close1) - max(a_nb_open1, a_pb_open1)'
+.meas tran gap_fall1 param='min(a_n_close1, a_p_close1) - max(b_nb_open1, b_pb_open1)'
+.meas tran lead_rise1 param='min(a_nb_open1, a_pb_open1) - max(a_n_open1, a_p_open1)'
+.meas tran lead_fall1 param='min(b_nb_open1, b_pb_open1) - max(b_n_open1, b_p_open1)'
 .meas tran swap_rise2 when v(swap)={vcm} rise=1 td=9.8u
 .meas tran a_n_open2 when v(xcomm.gate_a)={vcm} fall=1 td=9.8u
 .meas tran a_p_open2 when v(xcomm.gate_a_b)={vcm} rise=1 td=9.8u
+.meas tran a_nb_open2 when v(xcomm.gate_a_bot)={vcm} fall=1 td=9.8u
+.meas tran a_pb_open2 when v(xcomm.gate_a_bot_b)={vcm} rise=1 td=9.8u
 .meas tran b_n_close2 when v(xcomm.gate_b)={vcm} rise=1 td=9.8u
 .meas tran b_p_close2 when v(xcomm.gate_b_b)={vcm} fall=1 td=9.8u
 .meas tran swap_fall2 when v(swap)={vcm} fall=1 td=11.7u
 .meas tran b_n_open2 when v(xcomm.gate_b)={vcm} fall=1 td=11.7u
 .meas tran b_p_open2 when v(xcomm.gate_b_b)={vcm} rise=1 td=11.7u
+.meas tran b_nb_open2 when v(xcomm.gate_b_bot)={vcm} fall=1 td=11.7u
+.meas tran b_pb_open2 when v(xcomm.gate_b_bot_b)={vcm} rise=1 td=11.7u
 .meas tran a_n_close2 when v(xcomm.gate_a)={vcm} rise=1 td=11.7u
 .meas tran a_p_close2 when v(xcomm.gate_a_b)={vcm} fall=1 td=11.7u
 .meas tran open_rise2 param='max(a_n_open2, a_p_open2) - swap_rise2'
 .meas tran open_fall2 param='max(b_n_open2, b_p_open2) - swap_fall2'
-.meas tran gap_rise2 param='min(b_n_close2, b_p_close2) - max(a_n_open2, a_p_open2)'
-.meas tran gap_fall2 param='min(a_n_close2, a_p_close2) - max(b_n_open2, b_p_open2)'
+.meas tran gap_rise2 param='min(b_n_close2, b_p_close2) - max(a_nb_open2, a_pb_open2)'
+.meas tran gap_fall2 param='min(a_n_close2, a_p_close2) - max(b_nb_open2, b_pb_open2)'
+.meas tran lead_rise2 param='min(a_nb_open2, a_pb_open2) - max(a_n_open2, a_p_open2)'
+.meas tran lead_fall2 param='min(b_nb_open2, b_pb_open2) - max(b_n_open2, b_p_open2)'
 .meas tran nonoverlap_min_ns param='min(min(min(min(min(gap_rise0, gap_fall0), gap_rise1), gap_fall1), gap_rise2), gap_fall2) * 1e9'
 .meas tran nonoverlap_max_ns param='max(max(max(max(max(gap_rise0, gap_fall0), gap_rise1), gap_fall1), gap_rise2), gap_fall2) * 1e9'
 .meas tran open_skew_ns param='max(max(abs(open_rise0 - open_fall0), abs(open_rise1 - open_fall1)), abs(open_rise2 - open_fall2)) * 1e9'
+.meas tran plate_lead_min_ns param='min(min(min(min(min(lead_rise0, lead_fall0), lead_rise1), lead_fall1), lead_rise2), lead_fall2) * 1e9'
 .meas tran open_delay_ns param='max(open_rise0, open_fall0) * 1e9'
 
 * supply charge a swap

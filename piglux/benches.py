@@ -25,7 +25,8 @@ class Deck:
     cycles: int = 32
     powerdown: float = 0.0  # seconds of pd before release, under the first frame's ambient
     start_held: bool = False
-    extra: list = field(default_factory=list)
+    probes: list = field(default_factory=list)  # more vectors to save
+    parts: list = field(default_factory=list)  # more bench lines
 
     @property
     def period(self):
@@ -84,6 +85,8 @@ def write(deck):
     pd = [(0.0, 1.0), (deck.release, 1.0), (deck.release + EDGE, 0.0)]
     led = _steps(deck, [frame[0] for frame in deck.frames])
     ambient = _steps(deck, [frame[1] for frame in deck.frames])
+    saved = "v(rst) v(sample) v(sp) v(sn) v(iled_set) v(iamb_set) v(pd) v(outp) v(outn) v(pdp) v(pdn)"
+    saved = " ".join([saved] + deck.probes)
     scaled = lambda points: " ".join(f"{time * 1e6:.4f}u {{{value:g}*vdd}}" for time, value in points)
     lines = [
         f"* Piglux {deck.name}: {deck.title}",
@@ -126,13 +129,17 @@ def write(deck):
         "xsp vdd_bench 0 sample outp sp piglux_sampler",
         "xsn vdd_bench 0 sample outn sn piglux_sampler",
         "",
-        ".save v(rst) v(sample) v(sp) v(sn) v(iled_set) v(iamb_set) v(pd) v(outp) v(outn) v(pdp) v(pdn) i(vdd_ip)",
+    ]
+    if deck.parts:
+        lines += deck.parts + [""]
+    lines += [
+        f".save {saved} i(vdd_ip)",
         f".tran 20n {deck.stop * 1e6:.4f}u",
         "",
         ".control",
         "run",
         "let isup = -i(vdd_ip)",
-        "write frames.raw v(rst) v(sample) v(sp) v(sn) v(iled_set) v(iamb_set) v(pd) v(outp) v(outn) v(pdp) v(pdn) isup",
+        f"write frames.raw {saved} isup",
         ".endc",
         ".end",
     ]

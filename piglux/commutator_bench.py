@@ -119,7 +119,8 @@ def write():
     lines += [
         f".tran 0.5n {_us(end)} 0 2n",
         ".save v(swap) v(sum_p) v(sum_n) v(out_p) v(out_n) v(topa) v(bota) v(topb) v(botb)",
-        "+ v(xcomm.gate_a) v(xcomm.gate_a_b) v(xcomm.gate_b) v(xcomm.gate_b_b) i(vdd)",
+        "+ v(xcomm.gate_a) v(xcomm.gate_a_b) v(xcomm.gate_b) v(xcomm.gate_b_b)",
+        "+ v(xcomm.gate_a_bot) v(xcomm.gate_a_bot_b) v(xcomm.gate_b_bot) v(xcomm.gate_b_bot_b) i(vdd)",
         "",
         "* on-resistance of every gate at each output level",
         *measures,
@@ -127,13 +128,15 @@ def write():
         "",
         "* gate timing at each swap edge, thresholds at vdd/2",
     ]
-    gaps, skews = [], []
+    gaps, skews, leads = [], [], []
     for index, rise, fall in edges:
         after = "td=" + _us(rise - 0.1)
         lines += [
             f".meas tran swap_rise{index} when v(swap)={{vcm}} rise=1 {after}",
             f".meas tran a_n_open{index} when v(xcomm.gate_a)={{vcm}} fall=1 {after}",
             f".meas tran a_p_open{index} when v(xcomm.gate_a_b)={{vcm}} rise=1 {after}",
+            f".meas tran a_nb_open{index} when v(xcomm.gate_a_bot)={{vcm}} fall=1 {after}",
+            f".meas tran a_pb_open{index} when v(xcomm.gate_a_bot_b)={{vcm}} rise=1 {after}",
             f".meas tran b_n_close{index} when v(xcomm.gate_b)={{vcm}} rise=1 {after}",
             f".meas tran b_p_close{index} when v(xcomm.gate_b_b)={{vcm}} fall=1 {after}",
         ]
@@ -142,19 +145,25 @@ def write():
             f".meas tran swap_fall{index} when v(swap)={{vcm}} fall=1 {after}",
             f".meas tran b_n_open{index} when v(xcomm.gate_b)={{vcm}} fall=1 {after}",
             f".meas tran b_p_open{index} when v(xcomm.gate_b_b)={{vcm}} rise=1 {after}",
+            f".meas tran b_nb_open{index} when v(xcomm.gate_b_bot)={{vcm}} fall=1 {after}",
+            f".meas tran b_pb_open{index} when v(xcomm.gate_b_bot_b)={{vcm}} rise=1 {after}",
             f".meas tran a_n_close{index} when v(xcomm.gate_a)={{vcm}} rise=1 {after}",
             f".meas tran a_p_close{index} when v(xcomm.gate_a_b)={{vcm}} fall=1 {after}",
             f".meas tran open_rise{index} param='max(a_n_open{index}, a_p_open{index}) - swap_rise{index}'",
             f".meas tran open_fall{index} param='max(b_n_open{index}, b_p_open{index}) - swap_fall{index}'",
-            f".meas tran gap_rise{index} param='min(b_n_close{index}, b_p_close{index}) - max(a_n_open{index}, a_p_open{index})'",
-            f".meas tran gap_fall{index} param='min(a_n_close{index}, a_p_close{index}) - max(b_n_open{index}, b_p_open{index})'",
+            f".meas tran gap_rise{index} param='min(b_n_close{index}, b_p_close{index}) - max(a_nb_open{index}, a_pb_open{index})'",
+            f".meas tran gap_fall{index} param='min(a_n_close{index}, a_p_close{index}) - max(b_nb_open{index}, b_pb_open{index})'",
+            f".meas tran lead_rise{index} param='min(a_nb_open{index}, a_pb_open{index}) - max(a_n_open{index}, a_p_open{index})'",
+            f".meas tran lead_fall{index} param='min(b_nb_open{index}, b_pb_open{index}) - max(b_n_open{index}, b_p_open{index})'",
         ]
         gaps += [f"gap_rise{index}", f"gap_fall{index}"]
+        leads += [f"lead_rise{index}", f"lead_fall{index}"]
         skews.append(f"abs(open_rise{index} - open_fall{index})")
     lines += [
         f".meas tran nonoverlap_min_ns param='{_nested('min', gaps)} * 1e9'",
         f".meas tran nonoverlap_max_ns param='{_nested('max', gaps)} * 1e9'",
         f".meas tran open_skew_ns param='{_nested('max', skews)} * 1e9'",
+        f".meas tran plate_lead_min_ns param='{_nested('min', leads)} * 1e9'",
         ".meas tran open_delay_ns param='max(open_rise0, open_fall0) * 1e9'",
         "",
         "* supply charge a swap",
