@@ -13,7 +13,7 @@ BASE_PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup seq seq-gates benches test signoff check frames clean
+.PHONY: all setup seq seq-gates benches layout test signoff check frames clean
 
 all: setup seq seq-gates
 
@@ -46,6 +46,22 @@ check: all test signoff
 frames: all
 	signoff sim signoff/piglux.toml frames --corner tt
 	cat build/signoff/piglux.sim.frames/spec/table.md
+
+# Layout: each layout/piglux_*.tcl draws one block into build/layout
+# The other scripts in layout/ are procedures that the blocks source. Magic
+# reads its commands from the script, so stdin is closed to stop a script
+# that fails from waiting at the prompt.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/piglux_*.tcl))
+
+layout:
+	mkdir -p build/layout
+	for block in $(LAYOUT_BLOCKS); do \
+	    rm -f build/layout/$$block.gds; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl \
+	        < /dev/null > build/layout/$$block.log 2>&1; \
+	    test -f build/layout/$$block.gds || { cat build/layout/$$block.log; exit 1; }; \
+	done
 
 # Verilator library for d_cosim
 # vlnggen names the library after its .v argument, so a one-line .v file
