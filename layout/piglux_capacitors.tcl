@@ -6,6 +6,10 @@ load piglux_capacitors -force
 
 set pitch_x 31.0
 set pitch_y 27.0
+
+# The top-plate contact is the narrowest the generator draws, on the channel
+# side. Magic extracts the metal4 over a full contact as about 55 fF a cell
+# against its own bottom plate, on top of the device itself.
 set unit {w 24.85 l 24.85 ccov +1.3}
 
 # unit cell edges from its origin, in um, contact side positive

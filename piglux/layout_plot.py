@@ -30,9 +30,7 @@ def plot(gds, png, title):
     box = view.cellview(0).cell.dbbox()
     height = max(200, int(WIDTH * box.height() / box.width()))
 
-    # title as a text on the drawing, above the block
-    # Text objects are drawn with the layer's colour, so it goes on a layer of
-    # its own that the properties file leaves visible.
+    # title above the block, on a layer of its own
     text_layer = layout.layer(235, 4)
     cell = view.cellview(0).cell
     margin = box.height() * 0.06
