@@ -3,26 +3,28 @@
 .subckt piglux_capacitors vdd vss rst pd topa bota topb botb pdp pdn
 
 * capacitor A, eight unit cells
-* A 24.85 um cell is 25.0 um square after the kit's edge term, which makes
-* 1.25 pF a cell and 10.0 pF for eight. Top plate (capm) on the summing side.
-xcap_a1 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF unit cell
-xcap_a2 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_a3 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_a4 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_a5 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_a6 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_a7 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_a8 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
+* A 24.45 um cell makes 1.210 pF and eight make 9.68 pF at tt, 3.2% under
+* 10 pF. The frame loses about 4% to the summing-node lag at every swap, and
+* the smaller capacitor centres the gain between the high-capacitance and
+* low-capacitance corners. Top plate (capm) on the summing side.
+xcap_a1 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ 1.210 pF unit cell
+xcap_a2 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_a3 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_a4 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_a5 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_a6 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_a7 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_a8 topa bota sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
 
 * capacitor B, eight unit cells
-xcap_b1 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ matches capacitor A
-xcap_b2 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_b3 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_b4 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_b5 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_b6 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_b7 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
-xcap_b8 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ unit cell
+xcap_b1 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ matches capacitor A
+xcap_b2 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_b3 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_b4 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_b5 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_b6 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_b7 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
+xcap_b8 topb botb sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ unit cell
 
 * gate drive
 xreset_b rst vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_1 $ drives six small gates
