@@ -309,14 +309,25 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate.
 The noise bench holds the channel in one swap state after a settling
 transient and runs .noise to the differential summing node and to the
 differential output. At every exchange the summing-node voltage is frozen
-into the capacitor charge, and because the capacitors alternate each of the
-2N exchanges enters the frame twice, scaled by 2 Cpd / Cf = 4. The estimate
-is
+into the capacitor charge with alternating sign, and because the capacitors
+alternate each of the 2N exchanges enters the frame twice, scaled by
+2 Cpd / Cf = 4. For stationary noise the estimate is
 
-   v_n = sqrt( (2 sqrt(2N) x 2 Cpd / Cf)^2 v_sum^2 + 2 v_out^2 )
+   v_n^2 = (2 x 2 Cpd / Cf)^2 x integral of S_sum(f) K(f) df + 2 v_out^2
 
-where v_sum and v_out are the integrated summing-node and output noise. For
-N = 32 the first factor is 64. The photocurrent's own shot noise sets a floor
+   K(f) = sin^2(pi f 2N T) / cos^2(pi f T)
+
+where S_sum is the summing-node density, T = 5 us the time between
+exchanges and v_out the integrated output noise. K is the sampling kernel of
+the 2N exchange instants with alternating signs. It peaks at (2N)^2 at
+100 kHz and its odd harmonics, averages to 2N over each 200 kHz, and is zero
+at DC, so it keeps the density near the modulation frequency and removes
+flicker noise. The post script interpolates the density in log-log onto a
+grid of 16 points per lobe of K (1/(2N T) wide) up to the top of the sweep,
+100 MHz, and prints this figure as est_uv. Beside it, plain_uv replaces K by
+its mean 2N, which makes the frame noise 64 times the summing-node noise for
+N = 32.
+The photocurrent's own shot noise sets a floor
 that no circuit removes: 0.3 uA of ambient integrated for 320 us gives
 sqrt(q I T) = 3.9 fC rms a capacitor, which is 0.78 mV rms at the
 differential output.
