@@ -1,4 +1,4 @@
-* Piglux dark: one four-cycle frame with the photodiode dark
+* Piglux dark: a four-cycle frame with the photodiode dark, then one with 0.3 uA of ambient
 * Written by piglux.benches; edit the generator, not this file.
 
 .include ../spice/piglux_channel.spice
@@ -12,7 +12,7 @@ vbench vdd_bench 0 {vdd}
 * clock, start, pd and cycles through 1 kOhm
 vclk clk_src 0 PULSE(0 {vdd} 0.1u 5e-09 5e-09 6.2e-07 1.25e-06)
 rclk clk_src clk 1k
-vstart start_src 0 PWL(0.0000u {0*vdd} 5.0000u {0*vdd} 5.0050u {1*vdd} 10.0000u {1*vdd} 10.0050u {0*vdd})
+vstart start_src 0 PWL(0.0000u {0*vdd} 5.0000u {0*vdd} 5.0050u {1*vdd} 10.0000u {1*vdd} 10.0050u {0*vdd} 105.0000u {0*vdd} 105.0050u {1*vdd} 110.0000u {1*vdd} 110.0050u {0*vdd})
 rstart start_src start 1k
 vpd pd_src 0 PWL(0.0000u {1*vdd} 3.0000u {1*vdd} 3.0050u {0*vdd})
 rpd pd_src pd 1k
@@ -35,8 +35,8 @@ xdut vdd 0 pd bias_en rst swap cmclk pdp pdn outp outn piglux_channel
 
 * photodiode: 20 pF, LED current with a 20 ns edge, ambient
 cpd pdp pdn 20p
-vled_set iled_set 0 PWL(0.0000u 0)
-vamb_set iamb_set 0 PWL(0.0000u 0)
+vled_set iled_set 0 PWL(0.0000u 0 101.0000u 0 101.1000u 0)
+vamb_set iamb_set 0 PWL(0.0000u 0 101.0000u 0 101.1000u 0.3)
 rled led_on led_edge 20k
 cled led_edge 0 1p
 bled pdp pdn I = 1e-9*v(iled_set)*min(max(v(led_edge)/{vdd}, 0), 1)
@@ -47,7 +47,7 @@ xsp vdd_bench 0 sample outp sp piglux_sampler
 xsn vdd_bench 0 sample outn sn piglux_sampler
 
 .save v(rst) v(sample) v(sp) v(sn) v(iled_set) v(iamb_set) v(pd) v(outp) v(outn) v(pdp) v(pdn) i(vdd_ip)
-.tran 20n 105.0000u
+.tran 20n 205.0000u
 
 .control
 run

@@ -50,7 +50,8 @@ DECKS = {
                    [(0, 0), (6.25, 0), (12.5, 0), (25, 0), (0, 0.3), (6.25, 0.3), (12.5, 0.3), (25, 0.3)]),
     "ambient_hi": Deck("ambient_hi", "frames at 0 and 25 nA, without and with 0.5 uA of ambient",
                        [(0, 0), (25, 0), (0, 0.5), (25, 0.5)]),
-    "dark": Deck("dark", "one four-cycle frame with the photodiode dark", [(0, 0)], cycles=4),
+    "dark": Deck("dark", "a four-cycle frame with the photodiode dark, then one with 0.3 uA of ambient",
+                 [(0, 0), (0, 0.3)], cycles=4),
     "wake": Deck("wake", "release from 1 ms of power-down under 0.3 uA, four-cycle frames at 25 nA",
                  [(25, 0.3)] * 3, cycles=4, powerdown=1e-3, start_held=True),
 }

@@ -128,6 +128,21 @@ def dark_figure(found, cycles=4):
     return found[0].out * 32 / cycles * 1e3
 
 
+def ambient_shift_figure(found, cycles=4):
+    """Ambient frame minus dark frame, referred to LED current and scaled to 32 cycles, in nA."""
+    dark = _one(found, 0.0, 0.0)
+    lit = [frame for frame in found if frame.iled_na == 0 and frame.iamb_ua > 0]
+    if len(lit) != 1:
+        raise FrameError(f"expected one dark frame with ambient, found {len(lit)}")
+    # Scaled to 32 cycles as out_mv is, the shift grows by 32/cycles, and it is
+    # referred through the 32-cycle gain of 32 mV/nA. The two factors cancel,
+    # so the short frame's shift divided by its own ideal gain (1 mV/nA a
+    # cycle) is the figure. Like out_mv, this takes the shift to grow in
+    # proportion to the cycles.
+    shift_v = (lit[0].out - dark.out) * 32 / cycles
+    return shift_v / (GAIN_V_PER_NA_CYCLE * 32)
+
+
 def _vdd():
     try:
         return float(os.environ["SIGNOFF_VDD"])
@@ -138,14 +153,16 @@ def _vdd():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("raw", nargs="?", help="raw file (default: frames.raw in $SIGNOFF_DIR)")
-    parser.add_argument("--dark", action="store_true", help="one four-cycle dark frame: print out_mv")
+    parser.add_argument("--dark", action="store_true",
+                        help="four-cycle frames, dark and then with ambient: print out_mv and ambient_shift_na")
     parser.add_argument("--cycles", type=int, default=None)
     args = parser.parse_args(argv)
     path = Path(args.raw or Path(os.environ.get("SIGNOFF_DIR", ".")) / "frames.raw")
     try:
         found = frames(read_one(path, "transient"), _vdd())
         if args.dark:
-            values = {"out_mv": dark_figure(found, args.cycles or 4)}
+            cycles = args.cycles or 4
+            values = {"out_mv": dark_figure(found, cycles), "ambient_shift_na": ambient_shift_figure(found, cycles)}
         else:
             values = figures(found, args.cycles or 32)
     except (RawError, FrameError, OSError) as error:

@@ -60,3 +60,17 @@ def frame_run(frames, cycles=32, swapped=False, step=0.05e-6, vcm=0.9):
     return Plot("Transient Analysis", False, {
         "time": time, "rst": rst, "sample": sample, "sp": vcm + held / 2, "sn": vcm - held / 2,
         "iled_set": iled, "iamb_set": iamb, "isup": np.full_like(time, 14e-6), "vdiff": differential})
+
+
+def write_raw(plot, path):
+    """An ASCII raw file of a real plot, time first."""
+    names = ["time"] + [name for name in plot.vectors if name != "time"]
+    columns = [plot.vectors[name] for name in names]
+    lines = ["Title: synthetic", "Date: test", f"Plotname: {plot.name}", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(columns[0])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(columns[0])):
+        lines.append(f" {point}\t{columns[0][point]:.12e}")
+        lines += [f"\t{column[point]:.12e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from piglux import frames
-from synthetic import VDD, frame_run
+from synthetic import VDD, frame_run, write_raw
 
 EIGHT = [(0, 0), (6.25, 0), (12.5, 0), (25, 0), (0, 0.3), (6.25, 0.3), (12.5, 0.3), (25, 0.3)]
 
@@ -67,3 +67,46 @@ def test_missing_frame_fails():
     found = frames.frames(frame_run(EIGHT, step=0.125e-6), VDD)
     with pytest.raises(frames.FrameError):
         frames.figures(found[:5] + found[6:])
+
+
+def test_dark_frames_with_ambient():
+    found = frames.frames(frame_run([(0, 0), (0, 0.3)], cycles=4), VDD)
+    assert [frame.iamb_ua for frame in found] == [0, 0.3]
+    assert frames.ambient_shift_figure(found, 4) == pytest.approx(0, abs=1e-3)
+    # 2 mV on four cycles is 16 mV scaled, 0.5 nA at 32 mV/nA
+    found[1].out += 0.002
+    assert frames.ambient_shift_figure(found, 4) == pytest.approx(0.5, rel=1e-3)
+    assert frames.dark_figure(found, 4) == pytest.approx(0, abs=1e-3)
+    found[1].out -= 0.002
+    found[0].out += 0.002
+    assert frames.ambient_shift_figure(found, 4) == pytest.approx(-0.5, rel=1e-3)
+    assert frames.dark_figure(found, 4) == pytest.approx(16, rel=1e-3)
+
+
+def test_ambient_shift_of_longer_frames():
+    found = frames.frames(frame_run([(0, 0), (0, 0.3)], cycles=8), VDD)
+    found[1].out += 0.004
+    assert frames.ambient_shift_figure(found, 8) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_missing_ambient_frame_fails():
+    found = frames.frames(frame_run([(0, 0), (0, 0.3)], cycles=4), VDD)
+    with pytest.raises(frames.FrameError):
+        frames.ambient_shift_figure(found[:1], 4)
+    with pytest.raises(frames.FrameError):
+        frames.ambient_shift_figure(found[1:], 4)
+
+
+def test_dark_main_prints_both_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_raw(frame_run([(0, 0), (0, 0.3)], cycles=4, step=0.125e-6), tmp_path / "frames.raw")
+    assert frames.main(["--dark", str(tmp_path / "frames.raw")]) == 0
+    out = capsys.readouterr().out
+    assert "out_mv = " in out and "ambient_shift_na = " in out
+
+
+def test_dark_main_fails_without_the_ambient_frame(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_raw(frame_run([(0, 0)], cycles=4, step=0.125e-6), tmp_path / "frames.raw")
+    assert frames.main(["--dark", str(tmp_path / "frames.raw")]) == 1
+    assert "ambient_shift_na" not in capsys.readouterr().out
