@@ -13,7 +13,7 @@ BASE_PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup seq seq-gates benches test signoff check frames clean
+.PHONY: all setup seq seq-gates benches test signoff check frames dark-full clean
 
 all: setup seq seq-gates
 
@@ -46,6 +46,12 @@ check: all test signoff
 frames: all
 	signoff sim signoff/piglux.toml frames --corner tt
 	cat build/signoff/piglux.sim.frames/spec/table.md
+
+# 32-cycle dark frames at every corner, samples 1 and 2, outside CI
+# These take several minutes a run, so they use two cores whatever JOBS is.
+dark-full: all
+	signoff sim signoff/piglux_full.toml dark_full --corner tt,slow_cold,fast_hot,fast_cold -j 2 --out build/signoff/piglux_full
+	cat build/signoff/piglux_full/spec/table.md
 
 # Verilator library for d_cosim
 # vlnggen names the library after its .v argument, so a one-line .v file

@@ -1,4 +1,4 @@
-"""Writes the channel's transient decks: frames, ambient_hi, dark and wake.
+"""Writes the channel's transient decks: frames, ambient_hi, dark, dark_full and wake.
 
 Every deck runs the whole channel with the sequencer co-simulated, the
 photodiode, LED and ambient sources, the clock and the two ADC samplers. The
@@ -52,6 +52,8 @@ DECKS = {
                        [(0, 0), (25, 0), (0, 0.5), (25, 0.5)]),
     "dark": Deck("dark", "a four-cycle frame with the photodiode dark, then one with 0.3 uA of ambient",
                  [(0, 0), (0, 0.3)], cycles=4),
+    "dark_full": Deck("dark_full", "the dark bench's two frames at the full 32 cycles, run outside CI",
+                      [(0, 0), (0, 0.3)]),
     "wake": Deck("wake", "release from 1 ms of power-down under 0.3 uA, four-cycle frames at 25 nA",
                  [(25, 0.3)] * 3, cycles=4, powerdown=1e-3, start_held=True),
 }
