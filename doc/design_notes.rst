@@ -114,6 +114,146 @@ Power-down leakage of OTA and CMFB
    parked outputs. A longer inverter, high-threshold switches and a
    high-threshold header on the output PMOS sources bring it under 0.5 nA.
 
+Gain breakdown
+--------------
+
+The first channel read 1.1% (fast_hot) and 2.1% (fast_cold) above a lossless
+integrator on the corner's capacitance, 4.0% below at slow_cold and 0.35%
+below at tt, while four-cycle frames read 3.5% below. We broke the gain down
+with ``python -m piglux.breakdown``, which writes single 25 nA frames of 4, 8,
+16 and 32 cycles, the same frames with 20 and 5 MOhm across the outputs to
+lower the OTA's gain, and a deck of eight bare unit cells for the corner's
+capacitance, and runs them through ``signoff sim`` on the schematic. It also
+reads the differential summing-node voltage 20 ns before every swap.
+
+First channel, error against lossless (%), unit cell 24.85 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 4 cycles
+     - 8 cycles
+     - 16 cycles
+     - 32 cycles
+   * - tt
+     - -3.52
+     - -2.96
+     - -1.85
+     - -0.46
+   * - fast_cold
+     - -2.88
+     - -2.18
+     - -0.65
+     - +2.08
+
+The error grows with the frame by about 0.14% a cycle, so it tracks the
+accumulated output. The summing-node voltage before the LED-on swaps, which
+carries -Vo/A, reads 9.9 uV at tt averaged over a 32-cycle frame (A near
+92 dB in the loop), and lowering A by 18% with 20 MOhm across the outputs
+moved the 32-cycle gain by -0.16%. So the finite gain is a loss of about
+0.7% at 32 cycles, and the term that grows with the output is something else
+of the opposite sign.
+
+Output-dependent charge from the bottom-plate gates
+   Top-plate and bottom-plate gates of a set were driven from one node. A
+   gate's channel charge depends on the voltage it passes, and a bottom-plate
+   gate passes the output (both halves of the TG carry more charge as the
+   output rises, about 11 fF of slope for the 4 um and 6 um devices). When a
+   bottom-plate gate opened while its top plate was still on the summing
+   node, half of that charge went through the capacitor into the summing node
+   and was integrated at every swap. The fix is bottom-plate sampling turned
+   round: each set's bottom-plate gates now follow its top-plate gates by
+   three inverter delays (``xbottom_*`` in the commutator), and the release
+   delay starts from the bottom-plate gates, which open last. A project row,
+   commutator_plate_lead, holds the lead at 0.1 ns or more at every corner.
+   The frame errors with the fix no longer depend on the frame length:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 4 cycles
+     - 32 cycles
+     - first channel, 32 cycles
+     - output-dependent term
+   * - tt
+     - -4.18
+     - -4.31
+     - -0.46
+     - +3.85
+   * - slow_cold
+     - -5.19
+     - -5.31
+     - -4.0
+     - +1.3
+   * - fast_hot
+     - -3.75
+     - -4.12
+     - +1.1
+     - +5.2
+   * - fast_cold
+     - -3.68
+     - -3.51
+     - +2.08
+     - +5.6
+
+The slow_cold and fast_hot values of the first channel are its eight-frame
+figures; the others are single frames of the breakdown runs. The term was
+largest at the fast corners, where the gates carry the most charge.
+
+The terms left, by corner, in % of the lossless output (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt
+     - slow_cold
+     - fast_hot
+     - fast_cold
+     - how it was found
+   * - summing-node lag
+     - -3.59
+     - -4.13
+     - -3.23
+     - -3.17
+     - 2 Cpd times the summing-node voltage before each LED-off swap
+       (-112, -129, -101 and -99 uV), over the 125 fC of an LED half
+   * - finite gain, 32 cycles
+     - -0.13
+     - -0.12
+     - -0.37
+     - +0.16
+     - 32-cycle minus 4-cycle error; the summing node reads 9.6, 7.9, 21.5
+       and 11.1 uV before the LED-on swaps
+   * - rest
+     - -0.59
+     - -1.06
+     - -0.52
+     - -0.51
+     - 4-cycle error less the lag; the LED's 20 ns edge puts part of each LED
+       half beyond its swap, into the reversed capacitors
+   * - total, 32 cycles
+     - -4.31
+     - -5.31
+     - -4.12
+     - -3.51
+     -
+
+The lag is Cc/gm1 times the ramp. gm1 tracks the beta multiplier, so the lag
+follows the bias resistor's corner and hardly the temperature. The positive
+finite-gain figure at fast_cold is within the scatter of a single frame and
+may be a rest of the gate charge; it is small against the window.
+
+Gain centring
+   With the lag as the main term the error no longer changes sign between
+   corners, so the capacitor can centre it. The unit cell went from 24.85 to
+   24.45 um (9.68 pF for eight at tt, 10.88 pF at high and 8.55 pF at low
+   capacitance), which puts 0.696 V at slow_cold and 0.903 V at fast_cold
+   on the schematic by the terms above, about 2.3% inside each end of the
+   window. The capacitor block's extraction adds about 0.3%.
+
 Bias
 ----
 
