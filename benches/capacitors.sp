@@ -16,14 +16,14 @@ vtopb topb 0 dc {vmid} ac 0
 vbotb botb 0 {vmid}
 
 * schematic reference: eight unit cells
-xref1 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xref2 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xref3 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xref4 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xref5 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xref6 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xref7 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xref8 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xref1 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xref2 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xref3 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xref4 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xref5 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xref6 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xref7 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
+xref8 ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
 vref_top ref_top 0 dc {vmid} ac 1
 vref_bot ref_bot 0 {vmid}
 

@@ -4,22 +4,25 @@ source layout/wires.tcl
 source layout/tgate.tcl
 load piglux_capacitors -force
 
-set pitch_x 31.0
-set pitch_y 27.0
-
 # The top-plate contact is the narrowest the generator draws, on the channel
 # side. Magic extracts the metal4 over a full contact as about 55 fF a cell
 # against its own bottom plate, on top of the device itself.
-set unit {w 24.85 l 24.85 ccov +1.3}
+set unit_size 24.45
+set unit [list w $unit_size l $unit_size ccov +1.3]
+
+# Gaps between units stay as drawn for the 24.85 um unit, so the pitch
+# follows the unit.
+set pitch_x [expr {$unit_size + 6.15}]
+set pitch_y [expr {$unit_size + 2.15}]
 
 # unit cell edges from its origin, in um, contact side positive
 # The generator centres the metal3 plate and puts the bottom-plate contact on
 # one side, so odd columns are mirrored: every unit then has a top-plate
 # channel on one side and a bottom-plate channel on the other.
-set free_edge 12.96
-set contact_x 13.095
-set plate_x 13.355
-set stub_in 13.0
+set plate_x [expr {$unit_size / 2.0 + 0.93}]
+set free_edge [expr {$plate_x - 0.395}]
+set contact_x [expr {$plate_x - 0.26}]
+set stub_in [expr {$plate_x - 0.355}]
 
 # array, rows from the bottom
 set rows {ABBA BAAB BAAB ABBA}
@@ -36,16 +39,27 @@ for {set row 0} {$row < 4} {incr row} {
         lappend units [list $name $kind $column $row $side $x $y]
     }
 }
-
 # channel centres: top plates west of column 0, between 1 and 2, east of 3
-set top_channels [list -15.5 [expr {1.5 * $pitch_x}] [expr {3 * $pitch_x + 15.5}]]
+set top_channels [list [expr {-0.5 * $pitch_x}] [expr {1.5 * $pitch_x}] [expr {3.5 * $pitch_x}]]
 set bottom_channels [list [expr {0.5 * $pitch_x}] [expr {2.5 * $pitch_x}]]
 
+# dummy ring rows and columns, and the metal2 ring on their ties
+set ring_south [expr {$unit_size / 2.0 - $pitch_y - 2.5}]
+set ring_north [expr {3 * $pitch_y - $ring_south}]
+set dummy_west [expr {$unit_size / 2.0 - $pitch_x - 2.5}]
+set dummy_east [expr {3 * $pitch_x - $dummy_west}]
+set ring_west [expr {$dummy_west - 3.17}]
+set ring_east [expr {$dummy_east + 3.17}]
+
 # bus heights
-set top_a_bus {101.8 102.8}
-set top_b_bus {103.6 105.2}
-set bottom_a_bus {-22.4 -21.4}
-set bottom_b_bus {-24.0 -23.0}
+proc offset {base low high} {
+    list [expr {$base + $low}] [expr {$base + $high}]
+}
+set top_a_bus [offset $ring_north 3.725 4.725]
+set top_b_bus [offset $ring_north 5.525 7.125]
+set bottom_a_bus [offset $ring_south -5.325 -4.325]
+set bottom_b_bus [offset $ring_south -6.925 -5.925]
+set strip_end [expr {3 * $pitch_y + 0.5}]
 
 # top-plate strips: topa on metal4, topb on metal5
 # Strips run only in the channels, never over a bottom plate. A topb unit
@@ -60,8 +74,8 @@ foreach centre $top_channels {
 # bottom-plate strips: bota on metal3, botb on metal4
 foreach centre $bottom_channels {
     set index [lsearch $bottom_channels $centre]
-    wire bota_strip$index m3 [expr {$centre - 1.65}] [lindex $bottom_a_bus 0] [expr {$centre - 0.65}] 81.5
-    wire botb_strip$index m4 [expr {$centre + 0.15}] [lindex $bottom_b_bus 0] [expr {$centre + 1.15}] 81.5
+    wire bota_strip$index m3 [expr {$centre - 1.65}] [lindex $bottom_a_bus 0] [expr {$centre - 0.65}] $strip_end
+    wire botb_strip$index m4 [expr {$centre + 0.15}] [lindex $bottom_b_bus 0] [expr {$centre + 1.15}] $strip_end
 }
 
 # unit stubs into the channels
@@ -91,25 +105,22 @@ foreach entry $units {
 # Narrow MIM units on all four sides give the outer units the same
 # neighbours as the inner ones. Each dummy has its plates joined and tied to
 # vss through a metal2 ring under its contact.
-set ring_west -24.245
-set ring_east 117.245
-set ring_south -17.075
-set ring_north 98.075
 for {set column 0} {$column < 4} {incr column} {
     set side [expr {$column % 2 ? -1 : 1}]
     set x [expr {$column * $pitch_x}]
     foreach {edge y} [list south $ring_south north $ring_north] {
         set name xdummy_${edge}$column
-        device $name sky130_fd_pr__cap_mim_m3_1 $x $y [expr {$side > 0 ? 0 : "h"}] w 24.85 l 5
-        wire ${name}_short m4 [expr {$x + $side * 11.0}] [expr {$y - 0.5}] [expr {$x + $side * 13.2}] [expr {$y + 0.5}]
+        device $name sky130_fd_pr__cap_mim_m3_1 $x $y [expr {$side > 0 ? 0 : "h"}] w $unit_size l 5
+        wire ${name}_short m4 [expr {$x + $side * ($plate_x - 2.355)}] [expr {$y - 0.5}] \
+            [expr {$x + $side * ($plate_x - 0.155)}] [expr {$y + 0.5}]
         via ${name}_tie m2 m3 [expr {$x + $side * $contact_x}] $y
     }
 }
 for {set row 0} {$row < 4} {incr row} {
     set y [expr {$row * $pitch_y}]
-    foreach {edge x side} [list west -21.075 -1 east 114.075 1] {
+    foreach {edge x side} [list west $dummy_west -1 east $dummy_east 1] {
         set name xdummy_${edge}$row
-        device $name sky130_fd_pr__cap_mim_m3_1 $x $y [expr {$side > 0 ? 0 : "h"}] w 5 l 24.85
+        device $name sky130_fd_pr__cap_mim_m3_1 $x $y [expr {$side > 0 ? 0 : "h"}] w 5 l $unit_size
         wire ${name}_short m4 [expr {$x + $side * 1.2}] [expr {$y - 0.5}] [expr {$x + $side * 3.3}] [expr {$y + 0.5}]
         via ${name}_tie m2 m3 [expr {$x + $side * 3.17}] $y
     }
@@ -121,10 +132,10 @@ wire ring_east m2 [expr {$ring_east - 0.2}] [expr {$ring_south - 0.2}] [expr {$r
 
 # switches east of the array
 set switch_y 40.0
-set reset_a_x 121.0
-set reset_b_x 129.0
-set clamp_x 137.0
-set cells_x 143.0
+set reset_a_x [expr {$ring_east + 3.755}]
+set reset_b_x [expr {$reset_a_x + 8.0}]
+set clamp_x [expr {$reset_a_x + 16.0}]
+set cells_x [expr {$reset_a_x + 22.0}]
 set vss_y [expr {$switch_y - 4.7}]
 set vdd_y [expr {$switch_y - 6.0}]
 tgate xn_reset_a xp_reset_a $reset_a_x $switch_y
@@ -198,14 +209,21 @@ set rise(reset_a) [expr {$reset_a_x + 1.45}]
 set rise(reset_b) [expr {$reset_b_x + 1.45}]
 set drop(reset_a) [expr {$reset_a_x - 1.45}]
 set drop(reset_b) [expr {$reset_b_x - 1.45}]
-wire topa_rise m2 [expr {$rise(reset_a) - 0.2}] $switch_y [expr {$rise(reset_a) + 0.2}] 102.3
-via topa_bus_via m2 m4 $rise(reset_a) 102.3
-wire topb_rise m2 [expr {$rise(reset_b) - 0.2}] $switch_y [expr {$rise(reset_b) + 0.2}] 104.4
-via topb_bus_via m2 m5 $rise(reset_b) 104.4
-wire bota_drop m2 [expr {$drop(reset_a) - 0.2}] -21.9 [expr {$drop(reset_a) + 0.2}] [expr {$switch_y - 1.5}]
-via bota_bus_via m2 m3 $drop(reset_a) -21.9
-wire botb_drop m2 [expr {$drop(reset_b) - 0.2}] -23.5 [expr {$drop(reset_b) + 0.2}] [expr {$switch_y - 1.5}]
-via botb_bus_via m2 m4 $drop(reset_b) -23.5
+proc middle {bus} {
+    expr {([lindex $bus 0] + [lindex $bus 1]) / 2.0}
+}
+set level(topa) [middle $top_a_bus]
+set level(topb) [middle $top_b_bus]
+set level(bota) [middle $bottom_a_bus]
+set level(botb) [middle $bottom_b_bus]
+wire topa_rise m2 [expr {$rise(reset_a) - 0.2}] $switch_y [expr {$rise(reset_a) + 0.2}] $level(topa)
+via topa_bus_via m2 m4 $rise(reset_a) $level(topa)
+wire topb_rise m2 [expr {$rise(reset_b) - 0.2}] $switch_y [expr {$rise(reset_b) + 0.2}] $level(topb)
+via topb_bus_via m2 m5 $rise(reset_b) $level(topb)
+wire bota_drop m2 [expr {$drop(reset_a) - 0.2}] $level(bota) [expr {$drop(reset_a) + 0.2}] [expr {$switch_y - 1.5}]
+via bota_bus_via m2 m3 $drop(reset_a) $level(bota)
+wire botb_drop m2 [expr {$drop(reset_b) - 0.2}] $level(botb) [expr {$drop(reset_b) + 0.2}] [expr {$switch_y - 1.5}]
+via botb_bus_via m2 m4 $drop(reset_b) $level(botb)
 
 # buses
 set first_top [expr {[lindex $top_channels 0] - 1.9}]
