@@ -5,8 +5,10 @@ source layout/tgate.tcl
 load piglux_capacitors -force
 
 # The top-plate contact is the narrowest the generator draws, on the channel
-# side. Magic extracts the metal4 over a full contact as about 55 fF a cell
-# against its own bottom plate, on top of the device itself.
+# side, and is then cut down to two cuts under the stub. Magic counts the
+# metal4 of a contact against the bottom plate under the capm, on top of the
+# device itself: about 53 fF a cell for a full contact, 2.9 fF for the whole
+# narrow strip and 0.3 fF for the two cuts.
 set unit_size 24.45
 set unit [list w $unit_size l $unit_size ccov +1.3]
 
@@ -35,10 +37,15 @@ for {set row 0} {$row < 4} {incr row} {
         set x [expr {$column * $pitch_x}]
         set y [expr {$row * $pitch_y}]
         set name xcap_[string tolower $kind][incr count($kind)]
-        device $name sky130_fd_pr__cap_mim_m3_1 $x $y [expr {$side > 0 ? 0 : "h"}] {*}$unit
+        set unit_cell [device $name sky130_fd_pr__cap_mim_m3_1 $x $y [expr {$side > 0 ? 0 : "h"}] {*}$unit]
         lappend units [list $name $kind $column $row $side $x $y]
     }
 }
+set strip_edge [expr {$unit_size / 2.0 - 0.1}]
+top_contact $unit_cell \
+    [list [expr {-$free_edge - 0.04}] [expr {-$strip_edge}] [expr {0.37 - $free_edge}] $strip_edge] \
+    [list [expr {0.005 - $free_edge}] -0.4 [expr {0.325 - $free_edge}] 0.4]
+
 # channel centres: top plates west of column 0, between 1 and 2, east of 3
 set top_channels [list [expr {-0.5 * $pitch_x}] [expr {1.5 * $pitch_x}] [expr {3.5 * $pitch_x}]]
 set bottom_channels [list [expr {0.5 * $pitch_x}] [expr {2.5 * $pitch_x}]]

@@ -21,12 +21,16 @@ proc wires::snap {value} {
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
-proc wires::rect {layer x1 y1 x2 y2} {
+proc wires::area {x1 y1 x2 y2} {
     set xa [snap [expr {min($x1, $x2)}]]
     set xb [snap [expr {max($x1, $x2)}]]
     set ya [snap [expr {min($y1, $y2)}]]
     set yb [snap [expr {max($y1, $y2)}]]
     box values ${xa}um ${ya}um ${xb}um ${yb}um
+}
+
+proc wires::rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -91,6 +95,23 @@ proc cell {name type x y} {
     box values 0 0 0 0
     getcell $type child 0 0 parent [wires::snap $x]um [wires::snap $y]um
     identify $name
+}
+
+# top_contact DEF STRIP CONTACT: a generated MIM cell's top-plate contact cut down to one box
+# Both boxes are x1 y1 x2 y2 in the cell's own um. The capm under the strip is
+# filled in again, and the metal4 overlaps the contact by 0.005 um as the
+# generator draws it. Call it after the last instance is placed, because placing
+# another one redraws the cell.
+proc top_contact {def strip contact} {
+    pushstack $def
+    wires::area {*}$strip
+    erase mimcc
+    erase m4
+    paint mimcap
+    lassign $contact x1 y1 x2 y2
+    wires::rect m4 [expr {$x1 - 0.005}] [expr {$y1 - 0.005}] [expr {$x2 + 0.005}] [expr {$y2 + 0.005}]
+    wires::rect mimcc $x1 $y1 $x2 $y2
+    popstack
 }
 
 # finish BLOCK: write the block, its generated cells and its GDS into build/layout
