@@ -188,16 +188,6 @@ tgate_gates xn_reset_b xp_reset_b $reset_b_x $switch_y $track(reset) $track(rese
 tgate_gates xn_clamp xp_clamp $clamp_x $switch_y $track(clamp) $track(clamp_b)
 
 # cell pins up to the tracks
-# Inputs drop to a via below the pin and outputs rise to one above it, so
-# that neighbouring metal1 stays apart.
-proc cell_pin {name x pin_y via_y track_y} {
-    via ${name}_contact li m1 $x $pin_y
-    wire ${name}_metal1 m1 [expr {$x - 0.13}] [expr {min($pin_y, $via_y) - 0.16}] \
-        [expr {$x + 0.13}] [expr {max($pin_y, $via_y) + 0.16}]
-    via ${name}_via m1 m2 $x $via_y
-    wire ${name}_rise m2 [expr {$x - 0.13}] $via_y [expr {$x + 0.13}] $track_y
-    via ${name}_track m2 m3 $x $track_y
-}
 set pin_y [expr {$vss_y + 1.19}]
 set low_y [expr {$vss_y + 0.65}]
 set high_y [expr {$vss_y + 1.9}]

@@ -97,6 +97,25 @@ proc cell {name type x y} {
     identify $name
 }
 
+# cell_pin NAME x PIN_Y VIA_Y TRACK_Y [WIDTH]: a standard-cell pin up to its metal3 track
+# Inputs drop to a via below the pin and outputs rise to one above it, so
+# that neighbouring metal1 stays apart.
+proc cell_pin {name x pin_y via_y track_y {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    via ${name}_contact li m1 $x $pin_y
+    wire ${name}_metal1 m1 [expr {$x - $half}] [expr {min($pin_y, $via_y) - 0.16}] \
+        [expr {$x + $half}] [expr {max($pin_y, $via_y) + 0.16}]
+    via ${name}_via m1 m2 $x $via_y
+    wire ${name}_rise m2 [expr {$x - $half}] $via_y [expr {$x + $half}] $track_y
+    via ${name}_track m2 m3 $x $track_y
+}
+
+# tie NAME x PIN_Y RAIL_Y: a standard-cell input strapped on metal1 to a supply rail
+proc tie {name x pin_y rail_y} {
+    via ${name}_contact li m1 $x $pin_y
+    wire ${name}_strap m1 [expr {$x - 0.085}] $pin_y [expr {$x + 0.085}] $rail_y
+}
+
 # top_contact DEF STRIP CONTACT: a generated MIM cell's top-plate contact cut down to one box
 # Both boxes are x1 y1 x2 y2 in the cell's own um. The capm under the strip is
 # filled in again, and the metal4 overlaps the contact by 0.005 um as the
