@@ -267,6 +267,17 @@ wire load_vss_drop m4 [expr {$strap_x - 0.4}] $vss_y [expr {$strap_x + 0.4}] [ex
 via load_vss m1 m4 $strap_x $vss_y
 
 # tracks, each from its first via to its last
+# Each gate track starts west of the first gate it serves, so it crosses
+# every signal riser of its plates and couples equally into both halves.
+foreach net {gate_a gate_a_b gate_b gate_b_b} {
+    set start($net) -1.0
+}
+foreach net {gate_a_bot gate_a_bot_b gate_b_bot gate_b_bot_b} {
+    set start($net) [expr {4 * $pitch - 1.0}]
+}
+foreach net [array names start] {
+    lappend reach($net) $start($net)
+}
 foreach net [array names reach] {
     set ends [lsort -real $reach($net)]
     wire track_$net m3 [expr {[lindex $ends 0] - 0.25}] [expr {$track($net) - 0.25}] \
@@ -275,7 +286,7 @@ foreach net [array names reach] {
 
 # probes on the gate tracks
 foreach net {gate_a gate_a_b gate_b gate_b_b gate_a_bot gate_a_bot_b gate_b_bot gate_b_bot_b} {
-    probe $net m3 [lindex [lsort -real $reach($net)] 0] $track($net)
+    probe $net m3 $start($net) $track($net)
 }
 
 # ports
