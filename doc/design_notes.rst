@@ -175,3 +175,21 @@ Noise deck without spectra
    settling transient and the two operating points. The post script reads
    each file as a noise spectral density plot and fails on any other, so a
    shift in that numbering stops the run rather than giving a wrong figure.
+
+Operating point by the transient fallback
+   At slow_cold an operating point of the noise deck converged only through
+   ngspice's transient fallback after gmin and source stepping failed, with
+   nodesets on five nodes. The settling transient now starts (uic) from the
+   settled values at tt, and before each op the deck sets nodesets on 45
+   nodes of the bias, OTA, CMFB and capacitors from the end of that
+   transient, through alterparam and reset. No operating point falls back at
+   any of the four corners, and the estimate moves by less than 0.1%.
+
+Output common mode low at fast_cold
+   The noise deck's settled outputs sit 11.8 mV below vocm at fast_cold
+   (0.978 V against 0.990 V) at the end of the settling transient and
+   11.3 mV below it in the operating point, so the 10 mV check stops the
+   bench and output_noise is not measured there. The offset is already in
+   the settled channel, not in the holds. It is left open for the CMFB's
+   references (R14). Read without the check, the estimate there would be
+   2112 uV rms (2123 uV plain).

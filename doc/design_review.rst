@@ -8,7 +8,8 @@ A second reading of the plan and the specification added the cases S1 to S4.
 This table keeps each finding with its fix and the test or run that covers it.
 Status words: *covered* (the run exists and is in CI), *open* (listed in
 ``signoff/pending``), *later* (the part that covers it is not built yet and is
-listed in ``signoff/pending``).
+listed in ``signoff/pending``), *by hand* (a run kept out of CI for its length,
+with its figures in ``doc/design_notes.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +117,23 @@ listed in ``signoff/pending``).
        crossover is kept at the least that settling allows.
      - noise at every corner (row output_noise), an estimate from .noise.
      - open
+   * - R15
+     - The operating points of the small-signal decks converged only
+       through ngspice's transient fallback, and the 10 mV output check
+       does not see an inner node left off its working point.
+     - medium
+     - Nodesets from the settled transient, so that op converges by itself.
+     - noise at every corner; ota_loop and cm_loop are not changed yet.
+     - open
+   * - R17
+     - The dark output and the ambient shift under mismatch come from
+       four-cycle frames scaled by 8, which assumes that leakage into the
+       floating summing nodes grows linearly over a 320 us frame.
+     - low
+     - 32-cycle dark frames at each corner at fixed seeds, outside CI.
+     - ``make dark-full`` (``signoff/piglux_full.toml``, stretch rows only);
+       figures in ``doc/design_notes.rst``.
+     - by hand
    * - S1
      - The summing node lags the output ramp by Cc/gm1 times its slope. At
        25 nA that is about 0.17 mV on 40 pF, about 7 fC of each 125 fC LED
@@ -145,9 +163,10 @@ listed in ``signoff/pending``).
        opens through equal short paths. The opening skew is measured by
        ``benches/commutator.sp``.
      - ``benches/commutator.sp`` at every corner (row
-       commutator_open_skew). A fixed-seed mismatch row of ambient rejection
-       is not built yet.
-     - open
+       commutator_open_skew). The dark bench adds a four-cycle frame with
+       0.3 uA of ambient under the same 30 mismatch samples (row
+       ambient_mismatch, tests in ``tests/test_frames.py``).
+     - covered
    * - S4
      - Samples at tick 7 put the frame window one tick ahead of the
        commutation edges. Its response differs from f(x) between the nulls
