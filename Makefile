@@ -13,9 +13,9 @@ BASE_PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup seq seq-gates benches layout test signoff check frames dark-full clean
+.PHONY: all setup seq seq-gates benches layout test signoff check frames dark-full crossings clean
 
-all: setup seq seq-gates
+all: setup seq seq-gates layout
 
 # Python packages, in a venv of the project's own
 setup: $(VENV)/.installed
@@ -68,6 +68,11 @@ layout:
 dark-full: all
 	signoff sim studies/piglux_full.toml dark_full --corner tt,slow_cold,fast_hot,fast_cold -j 2 --out build/signoff/piglux_full
 	cat build/signoff/piglux_full/spec/table.md
+
+# 32-cycle frames at 25 nA at corners of the range that the lock does not name, outside CI
+crossings: all
+	signoff sim studies/piglux_crossings.toml frame_25n -j 2 --out build/signoff/piglux_crossings
+	cat build/signoff/piglux_crossings/spec/table.md
 
 # Verilator library for d_cosim
 # vlnggen names the library after its .v argument, so a one-line .v file

@@ -60,18 +60,15 @@ vinj_n sense_n outn dc 0 ac 1
 * floating nodes held for the small-signal runs
 * The control node is held against the output common mode, as the
 * refresh holds it, so the operating point keeps a closed common-mode loop.
+.param cmc_shift=-0.3 sum_cm={vdd/2}
 rcm_mid_p sense_p out_mid 30g
 rcm_mid_n sense_n out_mid 30g
-vcmc_hold cmc_set out_mid -0.3
+vcmc_hold cmc_set out_mid {cmc_shift}
 rcmc_hold cmc cmc_set 40g
-vsum_hold sum_set 0 {vdd/2}
+vsum_hold sum_set 0 {sum_cm}
 rsum_hold_p pdp sum_set 10g
 rsum_hold_n pdn sum_set 10g
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(pdp)={vdd/2} v(pdn)={vdd/2} v(cmc)={vdd/2-0.3}
-
-* first-stage and sink guesses
-.nodeset v(xdut.xota.stage1p)={vdd-0.65} v(xdut.xota.stage1n)={vdd-0.65} v(xdut.xota.load_gate)={vdd-0.67}
-.nodeset v(xdut.xota.sink_p)=0.62 v(xdut.xota.sink_n)=0.62 v(xdut.xota.tail)=0.44
+.include parts/loop_nodesets.spice
 
 * With gmin at 1e-14 the operating point failed at slow_cold and quietly
 * became a transient one. The default gmin bleeds the held control node a
@@ -81,7 +78,9 @@ rsum_hold_n pdn sum_set 10g
 .control
 set filetype=ascii
 save v(outp) v(outn) v(pdp) v(pdn) v(sense_p) v(sense_n) v(cmc) v(xdut.xcmfb.vocm) v(vdd) i(vdd)
-tran 20n 100u
+save v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.vcp) v(xdut.topa) v(xdut.bota) v(xdut.topb) v(xdut.botb)
+save v(xdut.xota.tail) v(xdut.xota.stage1p) v(xdut.xota.stage1n) v(xdut.xota.load_gate) v(xdut.xota.sink_p) v(xdut.xota.sink_n)
+tran 20n 100u uic
 let last = length(time) - 1
 let out_end = (v(outp)[last] + v(outn)[last]) / 2
 let shift_end = v(cmc)[last] - out_end
@@ -89,14 +88,32 @@ let sum_end = (v(pdp)[last] + v(pdn)[last]) / 2
 echo settled output $&out_end control offset $&shift_end summing $&sum_end
 set out_v = "$&out_end"
 set shift_v = "$&shift_end"
-alter vcmc_hold dc = $&shift_end
-alter vsum_hold dc = $&sum_end
+alterparam cmc_shift = $&shift_end
+alterparam sum_cm = $&sum_end
+foreach node outp outn pdp pdn cmc
+  let value = v($node)[last]
+  alterparam ns_$node = $&value
+end
+foreach node vbn vbp vcn vcp topa bota topb botb
+  let value = v(xdut.$node)[last]
+  alterparam ns_$node = $&value
+end
+foreach node tail stage1p stage1n load_gate sink_p sink_n
+  let value = v(xdut.xota.$node)[last]
+  alterparam ns_$node = $&value
+end
+let value = v(xdut.xcmfb.vocm)[last]
+alterparam ns_vocm = $&value
+reset
+save v(outp) v(outn) v(pdp) v(pdn) v(sense_p) v(sense_n) v(cmc) v(xdut.xcmfb.vocm) v(vdd) i(vdd)
 
 * One correction takes out the drop that leakage leaves across the hold.
 op
 let shift_fix = $shift_v + (v(outp) + v(outn)) / 2 - $out_v
 echo hold correction $&shift_fix
-alter vcmc_hold dc = $&shift_fix
+alterparam cmc_shift = $&shift_fix
+reset
+save v(outp) v(outn) v(pdp) v(pdn) v(sense_p) v(sense_n) v(cmc) v(xdut.xcmfb.vocm) v(vdd) i(vdd)
 
 op
 let outp = v(outp)

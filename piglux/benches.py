@@ -51,6 +51,7 @@ DECKS = {
                    [(0, 0), (6.25, 0), (12.5, 0), (25, 0), (0, 0.3), (6.25, 0.3), (12.5, 0.3), (25, 0.3)]),
     "ambient_hi": Deck("ambient_hi", "frames at 0 and 25 nA, without and with 0.5 uA of ambient",
                        [(0, 0), (25, 0), (0, 0.5), (25, 0.5)]),
+    "frame_25n": Deck("frame_25n", "one 32-cycle frame at 25 nA, for corner studies outside CI", [(25, 0)]),
     "dark": Deck("dark", "a four-cycle frame with the photodiode dark, then one with 0.3 uA of ambient",
                  [(0, 0), (0, 0.3)], cycles=4),
     "dark_full": Deck("dark_full", "the dark bench's two frames at the full 32 cycles, run outside CI",
