@@ -52,16 +52,16 @@ frames: all
 # reads its commands from the script, so stdin is closed to stop a script
 # that fails from waiting at the prompt.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/piglux_*.tcl))
+LAYOUT_GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/piglux_*.tcl))
+LAYOUT_PROCS := $(filter-out layout/piglux_%,$(wildcard layout/*.tcl))
 
-layout:
+layout: $(LAYOUT_GDS)
+
+build/layout/%.gds: layout/%.tcl $(LAYOUT_PROCS)
 	mkdir -p build/layout
-	for block in $(LAYOUT_BLOCKS); do \
-	    rm -f build/layout/$$block.gds; \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl \
-	        < /dev/null > build/layout/$$block.log 2>&1; \
-	    test -f build/layout/$$block.gds || { cat build/layout/$$block.log; exit 1; }; \
-	done
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -f $@ || { cat build/layout/$*.log; exit 1; }
 
 # 32-cycle dark frames at every corner, samples 1 and 2, outside CI
 # These take several minutes a run, so they use two cores whatever JOBS is.

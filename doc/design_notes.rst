@@ -254,6 +254,103 @@ Gain centring
    on the schematic by the terms above, about 2.3% inside each end of the
    window. The capacitor block's extraction adds about 0.3%.
 
+Noise
+-----
+
+The noise row asks for 300 uV rms at the output over a 32-cycle frame. The
+noise bench gives 2214 uV at tt on the schematic with the frame's own
+sampling kernel (2226 uV plain, 64 times the 34.5 uV at the summing node).
+The summing-node noise by device at tt, from the .noise run's contributions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - uV rms at the summing node
+   * - input pair, each side
+     - 19.16
+   * - first-stage loads
+     - 10.28
+   * - output sink diodes
+     - 7.85
+   * - nulling resistors
+     - 5.35
+   * - feeders
+     - 3.93
+   * - output sinks (xout_nn)
+     - 3.67
+   * - output PMOS (xout_pp)
+     - 2.29
+   * - common-mode output sinks
+     - 2.15
+   * - total
+     - 34.8
+
+The pair alone gives 27.1 uV, so the rest of the OTA adds 2.2 dB, less than
+the 4.6 dB that the plan's bound assumed. The pair runs at 4.59 uA a side
+with gm = 118.8 uS (gm/Id = 25.9), the tail at 9.86 uA of the 17.5 uA
+active current.
+
+Bound
+   A sampled first-order loop leaves kT n / (gm1 tau) of noise power at the
+   summing node, with tau = Cc / gm1 about 21 ns here, and tau is held by
+   the lag term of the gain (about 3.6% at tt). With all 20 uA in the pair
+   at the same tau, gm1 grows by about 1.9 (gm/Id falls a little) and the
+   pair's part falls from 27.1 to 19.8 uV, so the frame would read about
+   64 x 19.8 = 1.27 mV with no excess at all. The review's bound of about
+   0.9 mV and ideal current reuse, about 0.64 mV, both stay above twice the
+   row. Reaching 300 uV needs about 18 times the pair's gm at the same
+   lag, or a lag that the gain row cannot afford. Ambient light adds its own
+   shot noise on top, 0.78 mV rms at 0.3 uA.
+
+Three changes aimed at the noise were tried, each on a copy of the
+schematic and run with ``signoff sim signoff/piglux.toml noise ota_loop
+--corner tt --schematic`` and a single 25 nA frame (``frame_25n`` of the
+corner study) at tt.
+
+Attempt 1, loads with less gm
+   The first-stage loads and their diode went from W/L = 3.75/3 to 1.5/8,
+   which lowers their gm at the same current. The estimate fell from 2214
+   to 2140 uV (2150 plain, 33.35 uV at the summing node), 0.3 dB. The
+   integrating loop kept 70.4 deg at 1086 kHz with 81.4 dB of DC loop gain
+   (69.5 deg, 1058 kHz and 77.9 dB before), the reset loop 100.4 deg, and
+   the 25 nA frame read 0.7914 V at 17.74 uA (0.7892 V and 17.55 uA
+   before). It cost nothing at tt, but it was run only at tt, and the loads
+   carry a third of the excess at most, so no load change can move the row
+   by more than about 1 dB. The drawn OTA keeps the first loads.
+
+Attempt 2, more of the current in the pair
+   On top of attempt 1 the tail went from 46 to 54 bias units, each Cc unit
+   from 24.85 to 26.95 um (2.94 pF a side, the same lag), and the fixed
+   output rest sinks (xfix_p, xfix_n) were removed to pay for the current.
+   An earlier noise deck read 2030 uV (2040 plain), 0.75 dB below the
+   baseline, at 19.2 uA. Without the fixed sinks the class-AB rest point
+   moved, and the settled outputs sit 14.8 mV above vocm in the noise deck
+   and 15.4 mV in ota_loop, so both decks' 10 mV checks fail and neither
+   row is measured. The four-cycle gain error was -4.3%. Not kept: it
+   breaks the operating-point check, uses the current row's last 0.8 uA,
+   and buys 0.75 dB.
+
+Attempt 3, the photodiode clamp closed in the swap gap
+   The noise that the summing node holds at each swap is what the frame
+   integrates. Closing the photodiode clamp during the commutator's
+   non-overlap gap (a nor2 of the two set gates into the capacitor block's
+   clamp) resets the summing-node difference at every swap, so only the
+   clamp's own kT/C and the noise after the gap remain. Worked by hand from
+   the .noise densities, the estimate fell to about 1230 uV (the summing-node
+   part to about half, plus 460 uV of clamp kT/C). The 25 nA frames read
+   0.8002 V at tt, 0.7047 V at slow_cold and 0.9083 V at fast_cold. But the
+   gap differs between the two swap directions under mismatch, and the
+   clamp throws away the ambient and LED charge that arrives in it, so the
+   dark bench at tt (four samples) gave 4.27 mV of sigma on out_mv (against
+   1.28 mV) and 0.138 nA of sigma on the ambient shift, which puts the
+   ambient_mismatch row at about 0.41 nA against 0.25. Not kept.
+
+What was learnt: the pair's kT/gm over the loop's bandwidth is nearly all
+of the noise, the excess is 2.2 dB and not the lever, and the current row,
+the lag that the gain row allows and ambient shot noise each hold the figure
+far above 300 uV. The row stays open with its best figure.
+
 Bias
 ----
 

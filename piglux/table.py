@@ -1,4 +1,8 @@
-"""Results table by corner from a signoff run's values.csv, for the README and datasheet."""
+"""Results table by corner from a signoff run's values.csv, for the README and datasheet.
+
+With --compare, a second run's values (the schematic run beside an extracted
+one) are printed in parentheses wherever they differ by more than 0.1%.
+"""
 
 import argparse
 import csv
@@ -8,7 +12,7 @@ from pathlib import Path
 
 from .corners import worst
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "fast_hot", "fast_cold")
 
 
 def limits(config):
@@ -21,38 +25,60 @@ def limits(config):
 
 
 def read(values):
-    """{row: {where: value}} and {row: unit}; mismatch statistics keep their own label."""
-    table, units = {}, {}
+    """{row: {where: value}}, {row: unit} and {row: netlists}; mismatch statistics keep their own label."""
+    table, units, netlists = {}, {}, {}
     with open(values, newline="") as stream:
         for entry in csv.DictReader(stream):
+            netlists.setdefault(entry["row"], set()).add(entry.get("netlist") or "schematic")
             where = entry["where"]
             corner = where.split(",")[0].split(" ")[0]
             label = corner if "sigma" not in where else f"{corner} ({where.split(', ', 1)[1]})"
             table.setdefault(entry["row"], {}).setdefault(label, []).append(float(entry["value"]))
             units[entry["row"]] = entry["unit"]
-    return table, units
+    return table, units, netlists
 
 
-def markdown(config, values, source="schematic"):
+def source(netlists):
+    """'extracted' when any run of the row used an extracted netlist."""
+    return "schematic" if netlists <= {"schematic"} else "extracted"
+
+
+def corner_values(measured, corner):
+    return [value for label, found in measured.items() if label.split(" ")[0] == corner for value in found]
+
+
+def differs(first, second):
+    if len(first) != len(second):
+        return True
+    return any(abs(a - b) > 1e-3 * max(abs(a), abs(b), 1e-12) for a, b in zip(first, second))
+
+
+def markdown(config, values, compare=None):
     bounds = limits(config)
-    table, units = read(values)
-    lines = ["| row | limit | unit | tt | slow_cold | fast_hot | worst | status |", "|---|---|---|---|---|---|---|---|"]
+    table, units, netlists = read(values)
+    other = read(compare)[0] if compare else {}
+    header = "| row | limit | unit | " + " | ".join(CORNERS) + " | worst | status |"
+    lines = [header, "|---" * (len(CORNERS) + 5) + "|"]
     for name, (low, high, stretch) in bounds.items():
         limit = " to ".join(f"{bar:g}" for bar in (low, high) if bar is not None)
         limit = (f">= {low:g}" if high is None else f"<= {high:g}" if low is None else limit) + " (stretch)" * stretch
         measured = table.get(name)
         if not measured:
-            lines.append(f"| {name} | {limit} | | | | | | not measured |")
+            lines.append(f"| {name} | {limit} | |" + " |" * len(CORNERS) + " | not measured |")
             continue
         cells = []
         for corner in CORNERS:
-            numbers = [value for label, found in measured.items() if label.split(" ")[0] == corner for value in found]
-            cells.append(" / ".join(f"{value:.4g}" for value in numbers) if numbers else "")
+            numbers = corner_values(measured, corner)
+            cell = " / ".join(f"{value:.4g}" for value in numbers)
+            beside = corner_values(other.get(name, {}), corner)
+            if numbers and beside and differs(numbers, beside):
+                cell += " (" + " / ".join(f"{value:.4g}" for value in beside) + ")"
+            cells.append(cell)
         pairs = [(label, value) for label, found in measured.items() for value in found]
         place, value = worst(pairs, low, high)
         met = (low is None or value >= low) and (high is None or value <= high)
         lines.append(f"| {name} | {limit} | {units.get(name, '')} | " + " | ".join(cells)
-                     + f" | {value:.4g} at {place} | {'met' if met else 'missed'}, {source} |")
+                     + f" | {value:.4g} at {place} | {'met' if met else 'missed'}, {source(netlists[name])} |")
     return "\n".join(lines) + "\n"
 
 
@@ -60,9 +86,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/piglux.toml")
     parser.add_argument("--values", default="build/signoff/piglux/spec/values.csv")
+    parser.add_argument("--compare", help="values.csv of a second run, printed beside where it differs")
     args = parser.parse_args(argv)
     try:
-        sys.stdout.write(markdown(args.config, args.values))
+        sys.stdout.write(markdown(args.config, args.values, args.compare))
     except (OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

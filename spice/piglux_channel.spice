@@ -19,7 +19,9 @@ xcmfb vdd vss pd_a outp outn cmc cmclk piglux_cmfb
 xcomm vdd vss swap pdp pdn outp outn topa bota topb botb piglux_commutator
 xcaps vdd vss rst pd_a topa bota topb botb pdp pdn piglux_capacitors
 
-* estimated wire loads until the core is drawn
+* wires between the blocks
+* Each drawn block brings its own wiring from extraction. The blocks are not
+* placed together yet, so the wires between them stay estimates.
 cw_pdp pdp vss 50f
 cw_pdn pdn vss 50f
 cw_outp outp vss 100f

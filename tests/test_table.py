@@ -13,3 +13,18 @@ def test_worst_corner_and_status(tmp_path):
     lines = text.splitlines()
     assert lines[2].startswith("| gain |") and "0.66 at slow_cold" in lines[2] and "missed" in lines[2]
     assert lines[3].startswith("| skew |") and "not measured" in lines[3]
+
+
+def test_compare_run_beside_and_extracted_label(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "gain"\nfigure = "frames.out_25n_v"\nmin = 0.68\nmax = 0.92\n')
+    extracted = tmp_path / "extracted.csv"
+    extracted.write_text("row,where,value,unit,netlist\n"
+                         "gain,tt,0.8000,V,extracted\ngain,fast_cold,0.9000,V,extracted\n")
+    schematic = tmp_path / "schematic.csv"
+    schematic.write_text("row,where,value,unit,netlist\n"
+                         "gain,tt,0.80001,V,schematic\ngain,fast_cold,0.8950,V,schematic\n")
+    line = table.markdown(config, extracted, schematic).splitlines()[2]
+    cells = [cell.strip() for cell in line.split("|")]
+    assert cells[4] == "0.8" and cells[7] == "0.9 (0.895)"
+    assert line.endswith("met, extracted |")
