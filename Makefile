@@ -36,9 +36,15 @@ test: setup
 	$(PYTHON) -m piglux.commutator_bench --check
 	$(PYTHON) -m pytest -q
 
+# The drawn blocks sign off alone first, then the channel on their extractions.
+SIGNOFF_CONFIGS := signoff/piglux_capacitors.toml signoff/piglux_commutator.toml signoff/piglux.toml
+
 signoff: all
-	signoff run signoff/piglux.toml -j $(JOBS); status=$$?; \
-	    echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    echo "== $$config"; signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: all test signoff
 

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed. Reviewers took the
 specification and the plan, worked concrete cases through it and reported
 only faults they could show with a failing case. The plan was then changed.
 A second reading of the plan and the specification added the cases S1 to S4.
-This table keeps each finding with its fix and the test or run that covers it.
+The findings R11 to R22 come from the review of the first channel's
+schematic runs. This table keeps each finding with its fix and the test or
+run that covers it.
 Status words: *covered* (the run exists and is in CI), *open* (listed in
 ``signoff/pending``), *later* (the part that covers it is not built yet and is
 listed in ``signoff/pending``), *by hand* (a run kept out of CI for its length,
@@ -117,14 +119,66 @@ with its figures in ``doc/design_notes.rst``).
        crossover is kept at the least that settling allows.
      - noise at every corner (row output_noise), an estimate from .noise.
      - open
+   * - R11
+     - The noise estimate was 2056 to 2445 uV rms against 300. With the
+       lag loss near 3% the review put the floor at about 0.9 mV with all
+       20 uA in the pair, and the first channel's loads, cascodes and
+       nulling resistor at 4.6 dB over the pair.
+     - high
+     - The estimate weights the summing-node density by the frame's own
+       sampling kernel and prints the plain 64-times figure beside it.
+       Three changes aimed at the noise were tried and recorded with the
+       bound (design notes, Noise). The measured excess over
+       the pair is 2.2 dB.
+     - noise at every corner (row output_noise); tests/test_noise.py
+       checks the kernel on white and 1/f densities against closed forms.
+     - open
+   * - R12
+     - The gain row had 0.5% of its window to spare at slow_cold and
+       fast_hot.
+     - high
+     - The gain broken down by runs at each corner, the lag centred by
+       the unit cell (24.45 um), and a per-corner budget in the datasheet
+       with the capacitor value from the capacitor block's bench.
+     - frames at every corner on the extracted core (row gain); the
+       budget table in doc/datasheet.rst.
+     - covered
+   * - R13
+     - The Miller capacitors were 35 um a side, larger than the kit's MIM
+       generator draws.
+     - high
+     - Two equal 24.85 um units a side, in the schematic and the layout.
+     - LVS of piglux_ota in its analog configuration; ota_loop on the
+       extracted OTA.
+     - covered
+   * - R14
+     - vocm and vref came from 21 MOhm of high_po, more area than both
+       integrating capacitors.
+     - medium
+     - References from bias units and short device stacks.
+     - cm_loop and frames at every corner; the CMFB's analog
+       configuration gives its area.
+     - covered
    * - R15
-     - The operating points of the small-signal decks converged only
+     - The operating points of ota_loop, cm_loop and noise converged only
        through ngspice's transient fallback, and the 10 mV output check
        does not see an inner node left off its working point.
      - medium
-     - Nodesets from the settled transient, so that op converges by itself.
-     - noise at every corner; ota_loop and cm_loop are not changed yet.
-     - open
+     - Each deck's transient starts (uic) from the settled values at tt,
+       and before each op it sets nodesets from the end of that transient
+       through alterparam and reset.
+     - ota_loop, cm_loop and noise at every corner, with no fallback note
+       in their logs.
+     - covered
+   * - R16
+     - With clk running in SLEEP every flop of the routed sequencer is
+       clocked, and that current is measured nowhere.
+     - medium
+     - The clock gated at its root, the sleep bench on the routed
+       netlist, a row for the SLEEP current.
+     - The routed sequencer is not built yet (seq_flow in
+       signoff/pending).
+     - later
    * - R17
      - The dark output and the ambient shift under mismatch come from
        four-cycle frames scaled by 8, which assumes that leakage into the
@@ -134,6 +188,54 @@ with its figures in ``doc/design_notes.rst``).
      - ``make dark-full`` (``signoff/piglux_full.toml``, stretch rows only);
        figures in ``doc/design_notes.rst``.
      - by hand
+   * - R18
+     - At ff, 1.98 V, 0 C with low capacitance the 25 nA frame gave
+       0.9245 V, above the gain row.
+     - high
+     - The lock names fast_cold, and the gain was repaired at its cause
+       (the bottom-plate gates' output-dependent charge, R19).
+     - every row at fast_cold; frame_25n at six more corners of the range
+       by make crossings.
+     - covered
+   * - R19
+     - The transistors read 1.1% to 2.1% above a lossless integrator at
+       the fast corners and 4.0% below at slow_cold, and the terms were
+       not understood.
+     - high
+     - Frames of 4, 8, 16 and 32 cycles, the summing-node charge at the
+       swaps and the OTA's gain varied (piglux.breakdown). The positive
+       term was the bottom-plate gates' charge, removed by opening them
+       after the top-plate gates (row commutator_plate_lead).
+     - Gain breakdown in doc/design_notes.rst and the budget in
+       doc/datasheet.rst. The model's lines for each term wait for the
+       model.
+     - covered
+   * - R20
+     - Capacitor units drawn at 25 um against 24.85 um in the schematic
+       pass LVS at 1% and cost the gain row at slow_cold.
+     - medium
+     - Units drawn at exactly the schematic's size, top-plate straps off
+       their own bottom plates, and the capacitor block's own rows.
+     - signoff/piglux_capacitors.toml (rows cap_a_error and cap_b_error,
+       0.3%); gain at every corner on the extracted core.
+     - covered
+   * - R21
+     - Gating the clock behind the synchroniser leaves about 125 to 155
+       nA clocked in power-down at fast_hot.
+     - high
+     - clk stopped at the pin by pd, no clock-tree buffer on the ungated
+       net.
+     - Waits for the routed sequencer (seq_flow in signoff/pending).
+     - later
+   * - R22
+     - The stock flow's synthesis recodes the state machine, losing the
+       decode of unused codes to SLEEP.
+     - medium
+     - The flow keeps the encoding; the gate-level bench forces each
+       unused code.
+     - Waits for the sequencer bench and flow (seq_bench, seq_flow in
+       signoff/pending).
+     - later
    * - S1
      - The summing node lags the output ramp by Cc/gm1 times its slope. At
        25 nA that is about 0.17 mV on 40 pF, about 7 fC of each 125 fC LED
