@@ -254,6 +254,67 @@ Gain centring
    on the schematic by the terms above, about 2.3% inside each end of the
    window. The capacitor block's extraction adds about 0.3%.
 
+Corners the lock does not name
+   ``make crossings`` runs one 25 nA frame at six more corners of the
+   specification's range. With the capacitors and commutator extracted and
+   the OTA, CMFB and bias as schematics, the frames read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - process, supply, temperature, R and C
+        - output (V)
+        - active current (uA)
+      * - tt
+        - tt, 1.8 V, 27 C
+        - 0.7885
+        - 17.63
+      * - slow_cold
+        - ss, 1.62 V, 0 C, high
+        - 0.6955
+        - 14.15
+      * - fast_hot
+        - ff, 1.98 V, 70 C, low
+        - 0.8921
+        - 23.24
+      * - fast_cold
+        - ff, 1.98 V, 0 C, low
+        - 0.8987
+        - 19.10
+      * - slow_hot_high
+        - ss, 1.98 V, 70 C, high
+        - 0.7008
+        - 18.80
+      * - slow_hot_low_supply
+        - ss, 1.62 V, 70 C, high
+        - 0.6967
+        - 17.42
+      * - fast_cold_low_supply
+        - ff, 1.62 V, 0 C, low
+        - 0.8934
+        - 17.53
+      * - fast_hot_low_supply
+        - ff, 1.62 V, 70 C, low
+        - 0.8863
+        - 21.60
+      * - typical_cold_low_cap
+        - tt, 1.98 V, 0 C, low
+        - 0.8992
+        - 19.74
+      * - typical_hot_high_cap
+        - tt, 1.62 V, 70 C, high
+        - 0.6952
+        - 16.87
+
+   The gain's extremes follow the capacitor corner, and within it the
+   supply and temperature move the output by under 1.5%. The lowest output
+   is at the typical process with high capacitance, 1.62 V and 70 C
+   (0.6952 V, 1.9% of 0.8 V inside the row), the highest at the typical
+   process with low capacitance, 1.98 V and 0 C (0.8992 V, 2.6% inside),
+   so neither end of the gain needs the slow or fast process. The active
+   current row is judged at tt only.
+
 Noise
 -----
 
