@@ -100,7 +100,11 @@ foreach name [array names row] {
 
 # Miller capacitors, p1 p2 n2 n1 from the west
 # The outer units are turned so that every bottom-plate contact faces out
-# and the top plates of a pair face each other across a metal4 bridge.
+# and the top-plate contacts of a pair face each other across a metal4
+# bridge. Magic counts the metal4 of a full top-plate contact against the
+# bottom plate on top of the device, about 53 fF a unit, so the contact is
+# the generator's narrowest and is cut down to two cuts, as in the
+# capacitor block.
 set cap_pitch 29.0
 set cap_west 14.5
 set cap_y [expr {$rows_top + 18.5}]
@@ -108,13 +112,14 @@ set caps {xcc_p1 h xcc_p2 0 xcc_n2 h xcc_n1 0}
 set index 0
 foreach {name orient} $caps {
     set cap_x($name) [expr {$cap_west + $index * $cap_pitch}]
-    device $name sky130_fd_pr__cap_mim_m3_1 $cap_x($name) $cap_y $orient w 24.85 l 24.85
+    set cap_cell [device $name sky130_fd_pr__cap_mim_m3_1 $cap_x($name) $cap_y $orient w 24.85 l 24.85 ccov +1.3]
     incr index
 }
+top_contact $cap_cell {-13.0 -12.325 -12.59 12.325} {-12.955 -0.4 -12.635 0.4}
 foreach {side first second} {p xcc_p1 xcc_p2 n xcc_n2 xcc_n1} {
     set middle($side) [expr {($cap_x($first) + $cap_x($second)) / 2.0}]
-    wire stage1${side}_bridge m4 [expr {$middle($side) - 2.5}] [expr {$cap_y - 1.0}] \
-        [expr {$middle($side) + 2.5}] [expr {$cap_y + 1.0}]
+    wire stage1${side}_bridge m4 [expr {$cap_x($first) + 12.7}] [expr {$cap_y - 0.405}] \
+        [expr {$cap_x($second) - 12.7}] [expr {$cap_y + 0.405}]
     wire zero_${side}_bridge m3 [expr {$middle($side) - 2.0}] [expr {$cap_y - 8.0}] \
         [expr {$middle($side) + 2.0}] [expr {$cap_y - 6.0}]
 }
@@ -126,7 +131,7 @@ set lead(stage1n) [expr {$cap_y - 15.0}]
 foreach side {p n} {
     set net stage1$side
     wire ${net}_drop m4 [expr {$middle($side) - 0.5}] [expr {$lead($net) - 0.25}] \
-        [expr {$middle($side) + 0.5}] [expr {$cap_y - 1.0}]
+        [expr {$middle($side) + 0.5}] [expr {$cap_y - 0.4}]
     tap $net m4 $middle($side) $middle($side) $lead($net)
 }
 
