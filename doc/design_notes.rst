@@ -333,3 +333,104 @@ Output common mode low at fast_cold
    the settled channel, not in the holds. It is left open for the CMFB's
    references (R14). Read without the check, the estimate there would be
    2112 uV rms (2123 uV plain).
+
+OTA layout
+----------
+
+The OTA is drawn by a short Magic script from the kit's device generators,
+with no router. Each group of like devices stands in one row with its
+diffusion on a common baseline. Source and drain stripes run down to metal2
+tracks under the row and gates run up to tracks above it, one track a net,
+and a tap ring surrounds the row. A net that reaches two tracks or more gets
+a metal3 column east of the rows, and columns share a slot where their spans
+stay 1 um apart. Every finger keeps the schematic's width and length, so a
+device of m = 20 is twenty fingers of its schematic size and the 20 um output
+switch is one finger 20 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - devices
+     - arrangement
+   * - vbn (two rows)
+     - xtail in halves of 23 fingers, the start and fixed sinks, xcm_limit
+     - one side's sinks in each row, a dummy at each end
+   * - vcn (two rows)
+     - xtail_cas in halves of 23 fingers, then xcm_out, xdet and xmirror_sw
+     - dummies at both ends of the tail cascode
+   * - pair
+     - xin_p and xin_n in two-finger units, xrep_p and xrep_n
+     - ABBA five times, replicas inside the end dummies
+   * - cascode
+     - xcas_p, xcas_n, xrep_cas_p, xrep_cas_n, then the stage-one clamps
+     - unit for unit over the pair row, dummies at both ends
+   * - small
+     - output sinks and their diodes, start switches, cascode-gate diode,
+       xcm_ctrl, power-down devices and xtail_sw
+     - sinks mirrored about their diodes
+   * - loads
+     - xload_p and xload_n in two-finger units, xload_diode
+     - PNPN, diode, NPNP, dummies at both ends
+   * - output
+     - xout_pp and xout_pn in two-finger units, xfeed_p and xfeed_n
+     - each feeder in the middle of its side, dummies at both ends
+   * - switches
+     - bias PMOS, power-down clamps and the high-threshold xout_sw
+     - the switch 1.5 um clear of the others
+
+The four 24.85 um Miller units stand in a row above the transistors in the
+order p1, p2, n2, n1, mirror-symmetric about the middle. The nulling
+resistors are the kit's res_high_po_0p35 generator, one straight strip of
+76 um beside each outer unit, and the extraction reports l = 76 for both.
+The drawn area is 120.9 um by 181.2 um, 21,908 um2 (piglux_ota.area_um2 of
+``signoff run signoff/piglux_ota.toml``), with 1546 fF of extracted wiring
+capacitance. The 16 dummies have every terminal on one supply, and LVS drops
+them.
+
+Miller units too close
+   At a 27.5 um pitch, 0.79 um between bottom plates, Magic's full rules
+   found capm.11 (MIM to an unrelated metal3 closer than 1.34 um) and met4.2
+   and met4.5b at the top-plate bridge. A 29 um pitch, 2.29 um between
+   plates, clears them.
+
+Top-plate contact counted twice
+   With the generator's full top-plate contact the extraction put 110.6 fF
+   between stage1p and zero_p, and the same on the n side, on top of the two
+   1.25 pF units, which is 4.4% more Cc. This is the effect the capacitor
+   block met: Magic counts the contact's metal4 against the bottom plate as
+   well as the device. The contact is now the generator's narrowest, cut
+   down to two cuts, and the two units of a pair meet on a 0.8 um metal4
+   bridge at those cuts. 1.95 fF is left.
+
+Row held to the schematic by the bias
+   The first configuration listed piglux_bias with no layout, and signoff
+   then judged the schematic only and failed the row with "piglux_bias has
+   no layout yet". The bench now includes the bias schematic as a part of
+   the bench, and the configuration lists the OTA alone.
+
+DC gain blind to the layout
+   ota_gain reads the same figure on the extracted OTA as on the schematic,
+   to the last printed digit. The extraction adds capacitance only, every
+   finger keeps its schematic size, and the bench reads the gain at 0.1 Hz.
+   The row therefore shows that the drawn devices and wiring are the
+   schematic's. The parasitics show up in the loop and channel benches.
+
+.. list-table:: Open-loop differential DC gain, least over the output swing (dB)
+   :header-rows: 1
+
+   * - netlist
+     - tt
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - schematic, ``signoff sim signoff/piglux_ota.toml ota_gain --schematic``
+     - 89.26
+     - 87.74
+     - 84.22
+     - 90.57
+   * - extracted, ``signoff run signoff/piglux_ota.toml``
+     - 89.26
+     - 87.74
+     - 84.22
+     - 90.57
