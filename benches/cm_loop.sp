@@ -10,7 +10,7 @@ xpdinv pd vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_1
 xpdnand bias_en pd_b vss vss vdd vdd pd_a sky130_fd_sc_hd__nand2_1
 xbias vdd vss pd_a vbn vbp vcn vcp piglux_bias
 xota vdd vss pd_a pdp pdn outp outn cmc vbn vbp vcn vcp piglux_ota
-xcmfb vdd vss pd_a sense_p sense_n cmc cmclk piglux_cmfb
+xcmfb vdd vss pd_a sense_p sense_n cmc cmclk vbn vbp piglux_cmfb
 xcomm vdd vss swap pdp pdn outp outn topa bota topb botb piglux_commutator
 xcaps vdd vss rst pd_a topa bota topb botb pdp pdn piglux_capacitors
 cw_pdp pdp vss 50f

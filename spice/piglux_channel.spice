@@ -15,7 +15,7 @@ xpdnand bias_en pd_b vss vss vdd vdd pd_a sky130_fd_sc_hd__nand2_1
 * blocks
 xbias vdd vss pd_a vbn vbp vcn vcp piglux_bias
 xota vdd vss pd_a pdp pdn outp outn cmc vbn vbp vcn vcp piglux_ota
-xcmfb vdd vss pd_a outp outn cmc cmclk piglux_cmfb
+xcmfb vdd vss pd_a outp outn cmc cmclk vbn vbp piglux_cmfb
 xcomm vdd vss swap pdp pdn outp outn topa bota topb botb piglux_commutator
 xcaps vdd vss rst pd_a topa bota topb botb pdp pdn piglux_capacitors
 

@@ -1,6 +1,6 @@
 * Piglux switched-capacitor common-mode feedback
 
-.subckt piglux_cmfb vdd vss pd outp outn cmc cmclk
+.subckt piglux_cmfb vdd vss pd outp outn cmc cmclk vbn vbp
 
 * non-overlapping phases
 * ph1 (cmclk high) charges the refresh capacitors to vocm - vref, ph2 puts
@@ -13,32 +13,29 @@ xph1_buf ph1_b vss vss vdd vdd ph1_on sky130_fd_sc_hd__inv_1 $ two gate delays o
 xph2_inv ph2 vss vss vdd vdd ph2_b sky130_fd_sc_hd__inv_1 $ drives two small pfet gates
 xph2_buf ph2_b vss vss vdd vdd ph2_on sky130_fd_sc_hd__inv_1 $ two gate delays of non-overlap
 
-* vocm divider, 0.15 uA at tt
-xdiv_sw div_top pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, a standard one leaks 28 nA at fast_hot
-xdiv_top1 div_top div_a vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ quarter of 6 MOhm
-xdiv_top2 div_a div_b vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ quarter of 6 MOhm
-xdiv_top3 div_b div_c vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ quarter of 6 MOhm
-xdiv_top4 div_c vocm vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ quarter of 6 MOhm
-xdiv_bot1 vocm div_d vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ matches the upper half
-xdiv_bot2 div_d div_e vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ matches the upper half
-xdiv_bot3 div_e div_f vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ matches the upper half
-xdiv_bot4 div_f vss vss sky130_fd_pr__res_high_po w=0.35 l=1615 $ matches the upper half
-xvocm_dec vocm vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF absorbs the refresh charge
+* vocm divider
+* Two equal lvt PMOS diodes, each in its own well with the body on its
+* source, so each takes exactly vdd/2 and vocm needs no trim. The current
+* runs from 30 nA at slow_cold to 0.28 uA at fast_hot.
+xocm_sw ocm_top pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt for leakage, under 1 mV drop
+xocm_hi_a ocm_hi vocm ocm_top ocm_top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ upper half, long for little current
+xocm_hi_b vocm vocm ocm_hi ocm_top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second segment, longer ones fail the ss model
+xocm_lo_a ocm_lo vss vocm vocm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half, copy of the upper
+xocm_lo_b vss vss ocm_lo vocm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of xocm_hi_b
 
 * control reference
-* The diode has about the current density of the OTA's control device at
-* balance, so vref is the control voltage that the refresh targets. Its
-* current is (vdd - Vgs)/R, so the output common mode moves by a few mV
-* where that current and the bias unit part across corners.
-xref_sw ref_top pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, a standard one leaks 16 nA at fast_hot
-xref_r1 ref_top ref_a vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
-xref_r2 ref_a ref_b vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
-xref_r3 ref_b ref_c vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
-xref_r4 ref_c ref_d vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
-xref_r5 ref_d ref_e vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
-xref_r6 ref_e vref vss sky130_fd_pr__res_high_po w=0.35 l=1723 $ sixth of 9.6 MOhm
-xref_diode vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.125 uA, near the density of the OTA's xcm_ctrl
-xvref_dec vref vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF absorbs the refresh charge
+* A copy of the OTA's control path (xcm_ctrl on one bias unit) at twice the
+* control current of balance, so vref follows the cmc that balance needs.
+xref_src vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit, twice the control current
+xref_diode vref vref ref_limit vss sky130_fd_pr__nfet_01v8 w=1.65 l=4 m=2 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ two xcm_ctrl, 3% wider to centre the output common mode over the corners
+xref_limit ref_limit vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two xcm_limit
+
+* no decoupling on vocm and vref
+* Both refresh capacitors join these nodes at once in ph1, so only the
+* charge of the common-mode error comes back, and none at balance. A 0.5 pF
+* capacitor on each node does not help the weak diodes. After a 0.36 V error
+* at slow_cold vocm ends that ph1 48 mV high without it and 58 mV high with
+* it, because the same charge must still leave through the diodes.
 
 * sense and hold
 xsense_p outp cmc sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, inside the output load budget
