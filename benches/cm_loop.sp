@@ -68,7 +68,9 @@ rcmc_hold cmc cmc_set 40g
 vsum_hold sum_set 0 {sum_cm}
 rsum_hold_p pdp sum_set 10g
 rsum_hold_n pdn sum_set 10g
-.include parts/loop_nodesets.spice
+.param ns_cmc=0.59
+.nodeset v(cmc)={ns_cmc}
+.include parts/channel_nodesets.spice
 
 * With gmin at 1e-14 the operating point failed at slow_cold and quietly
 * became a transient one. The default gmin bleeds the held control node a
@@ -79,7 +81,7 @@ rsum_hold_n pdn sum_set 10g
 set filetype=ascii
 save v(outp) v(outn) v(pdp) v(pdn) v(sense_p) v(sense_n) v(cmc) v(xdut.xcmfb.vocm) v(vdd) i(vdd)
 save v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.vcp) v(xdut.topa) v(xdut.bota) v(xdut.topb) v(xdut.botb)
-save v(xdut.xota.tail) v(xdut.xota.stage1p) v(xdut.xota.stage1n) v(xdut.xota.load_gate) v(xdut.xota.sink_p) v(xdut.xota.sink_n)
+save all
 tran 20n 100u uic
 let last = length(time) - 1
 let out_end = (v(outp)[last] + v(outn)[last]) / 2
@@ -90,20 +92,36 @@ set out_v = "$&out_end"
 set shift_v = "$&shift_end"
 alterparam cmc_shift = $&shift_end
 alterparam sum_cm = $&sum_end
-foreach node outp outn pdp pdn cmc
+let value = v(cmc)[last]
+alterparam ns_cmc = $&value
+foreach node outp outn pdp pdn
   let value = v($node)[last]
   alterparam ns_$node = $&value
 end
-foreach node vbn vbp vcn vcp topa bota topb botb
+foreach node pd_a pd_b vbn vbp vcn vcp topa bota topb botb
   let value = v(xdut.$node)[last]
   alterparam ns_$node = $&value
 end
-foreach node tail stage1p stage1n load_gate sink_p sink_n
-  let value = v(xdut.xota.$node)[last]
-  alterparam ns_$node = $&value
+foreach node ns sa sb st pd_b
+  let value = v(xdut.xbias.$node)[last]
+  alterparam ns_bias_$node = $&value
 end
-let value = v(xdut.xcmfb.vocm)[last]
-alterparam ns_vocm = $&value
+foreach node pd_b tail tail_mid tail_src drain_p drain_n stage1p stage1n casc_gate casc_src load_gate rep_p rep_n cm_limit mirror_src detect start_p start_n out_src sink_p sink_n zero_p zero_n
+  let value = v(xdut.xota.$node)[last]
+  alterparam ns_ota_$node = $&value
+end
+foreach node vocm vref top_p bot_p top_n bot_n cmclk_b ocm_top ocm_hi ocm_lo ref_limit ph1 ph1_b ph1_on ph2 ph2_b ph2_on
+  let value = v(xdut.xcmfb.$node)[last]
+  alterparam ns_cmfb_$node = $&value
+end
+foreach node swap_b swap_t swap_nstack swap_pstack enable_a enable_b delay_a delay_b hold_a hold_b gate_a gate_a_b gate_b gate_b_b gate_a_bot gate_a_bot_b gate_b_bot gate_b_bot_b bottom_a_mid bottom_b_mid
+  let value = v(xdut.xcomm.$node)[last]
+  alterparam ns_comm_$node = $&value
+end
+foreach node reset reset_b clamp clamp_b
+  let value = v(xdut.xcaps.$node)[last]
+  alterparam ns_caps_$node = $&value
+end
 reset
 save v(outp) v(outn) v(pdp) v(pdn) v(sense_p) v(sense_n) v(cmc) v(xdut.xcmfb.vocm) v(vdd) i(vdd)
 

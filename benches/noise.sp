@@ -40,32 +40,9 @@ rha xdut.topa xdut.bota 100g
 rhb xdut.topb xdut.botb 100g
 
 * nodesets for op, set from the settled transient
-* With uic the transient starts from these nodes' nodesets, so the defaults
-* are the settled values at tt, near the working point at every corner.
-.param ns_outp=0.9 ns_outn=0.9 ns_pdp=0.9 ns_pdn=0.9
-.param ns_vbn=0.53 ns_vbp=0.78 ns_vcn=0.75 ns_vcp=0.53 ns_cmc=0.59
-.param ns_topa=0.9 ns_bota=0.9 ns_topb=0.9 ns_botb=0.9
-.param ns_ns=0.05 ns_sa=1.8 ns_sb=1.75 ns_st=0
-.param ns_tail=0.42 ns_tail_mid=0.17 ns_tail_src=0 ns_drain_p=0.64 ns_drain_n=0.64 ns_stage1p=1.28 ns_stage1n=1.28
-.param ns_casc_gate=1.18 ns_casc_src=1.6 ns_load_gate=1.22 ns_rep_p=0.63 ns_rep_n=0.63 ns_cm_limit=0.02
-.param ns_mirror_src=0 ns_detect=0 ns_start_p=0 ns_start_n=0 ns_out_src=1.8 ns_sink_p=0.62 ns_sink_n=0.62
-.param ns_zero_p=0.9 ns_zero_n=0.9
-.param ns_vocm=0.9 ns_vref=0.59 ns_top_p=0.9 ns_bot_p=0.59 ns_top_n=0.9 ns_bot_n=0.59
-.nodeset v(outp)={ns_outp} v(outn)={ns_outn} v(pdp)={ns_pdp} v(pdn)={ns_pdn}
-.nodeset v(xdut.vbn)={ns_vbn} v(xdut.vbp)={ns_vbp} v(xdut.vcn)={ns_vcn} v(xdut.vcp)={ns_vcp} v(xdut.cmc)={ns_cmc}
-.nodeset v(xdut.topa)={ns_topa} v(xdut.bota)={ns_bota} v(xdut.topb)={ns_topb} v(xdut.botb)={ns_botb}
-.nodeset v(xdut.xbias.ns)={ns_ns} v(xdut.xbias.sa)={ns_sa} v(xdut.xbias.sb)={ns_sb} v(xdut.xbias.st)={ns_st}
-.nodeset v(xdut.xota.tail)={ns_tail} v(xdut.xota.tail_mid)={ns_tail_mid} v(xdut.xota.tail_src)={ns_tail_src}
-.nodeset v(xdut.xota.drain_p)={ns_drain_p} v(xdut.xota.drain_n)={ns_drain_n}
-.nodeset v(xdut.xota.stage1p)={ns_stage1p} v(xdut.xota.stage1n)={ns_stage1n}
-.nodeset v(xdut.xota.casc_gate)={ns_casc_gate} v(xdut.xota.casc_src)={ns_casc_src} v(xdut.xota.load_gate)={ns_load_gate}
-.nodeset v(xdut.xota.rep_p)={ns_rep_p} v(xdut.xota.rep_n)={ns_rep_n} v(xdut.xota.cm_limit)={ns_cm_limit}
-.nodeset v(xdut.xota.mirror_src)={ns_mirror_src} v(xdut.xota.detect)={ns_detect}
-.nodeset v(xdut.xota.start_p)={ns_start_p} v(xdut.xota.start_n)={ns_start_n} v(xdut.xota.out_src)={ns_out_src}
-.nodeset v(xdut.xota.sink_p)={ns_sink_p} v(xdut.xota.sink_n)={ns_sink_n}
-.nodeset v(xdut.xota.zero_p)={ns_zero_p} v(xdut.xota.zero_n)={ns_zero_n}
-.nodeset v(xdut.xcmfb.vocm)={ns_vocm} v(xdut.xcmfb.vref)={ns_vref}
-.nodeset v(xdut.xcmfb.top_p)={ns_top_p} v(xdut.xcmfb.bot_p)={ns_bot_p} v(xdut.xcmfb.top_n)={ns_top_n} v(xdut.xcmfb.bot_n)={ns_bot_n}
+.param ns_cmc=0.59
+.nodeset v(xdut.cmc)={ns_cmc}
+.include parts/channel_nodesets.spice
 .option itl1=2000 itl6=500
 
 .control
@@ -82,25 +59,35 @@ alterparam cmc_shift = $&shift_end
 alterparam sum_cm = $&sum_end
 
 * nodesets from the settled transient
+let value = v(xdut.cmc)[last]
+alterparam ns_cmc = $&value
 foreach node outp outn pdp pdn
   let value = v($node)[last]
   alterparam ns_$node = $&value
 end
-foreach node vbn vbp vcn vcp cmc topa bota topb botb
+foreach node pd_a pd_b vbn vbp vcn vcp topa bota topb botb
   let value = v(xdut.$node)[last]
   alterparam ns_$node = $&value
 end
-foreach node ns sa sb st
+foreach node ns sa sb st pd_b
   let value = v(xdut.xbias.$node)[last]
-  alterparam ns_$node = $&value
+  alterparam ns_bias_$node = $&value
 end
-foreach node tail tail_mid tail_src drain_p drain_n stage1p stage1n casc_gate casc_src load_gate rep_p rep_n cm_limit mirror_src detect start_p start_n out_src sink_p sink_n zero_p zero_n
+foreach node pd_b tail tail_mid tail_src drain_p drain_n stage1p stage1n casc_gate casc_src load_gate rep_p rep_n cm_limit mirror_src detect start_p start_n out_src sink_p sink_n zero_p zero_n
   let value = v(xdut.xota.$node)[last]
-  alterparam ns_$node = $&value
+  alterparam ns_ota_$node = $&value
 end
-foreach node vocm vref top_p bot_p top_n bot_n
+foreach node vocm vref top_p bot_p top_n bot_n cmclk_b ocm_top ocm_hi ocm_lo ref_limit ph1 ph1_b ph1_on ph2 ph2_b ph2_on
   let value = v(xdut.xcmfb.$node)[last]
-  alterparam ns_$node = $&value
+  alterparam ns_cmfb_$node = $&value
+end
+foreach node swap_b swap_t swap_nstack swap_pstack enable_a enable_b delay_a delay_b hold_a hold_b gate_a gate_a_b gate_b gate_b_b gate_a_bot gate_a_bot_b gate_b_bot gate_b_bot_b bottom_a_mid bottom_b_mid
+  let value = v(xdut.xcomm.$node)[last]
+  alterparam ns_comm_$node = $&value
+end
+foreach node reset reset_b clamp clamp_b
+  let value = v(xdut.xcaps.$node)[last]
+  alterparam ns_caps_$node = $&value
 end
 reset
 save all

@@ -488,9 +488,12 @@ Output common mode low at fast_cold
    (0.978 V against 0.990 V) at the end of the settling transient and
    11.3 mV below it in the operating point, so the 10 mV check stops the
    bench and output_noise is not measured there. The offset is already in
-   the settled channel, not in the holds. It is left open for the CMFB's
-   references (R14). Read without the check, the estimate there would be
-   2112 uV rms (2123 uV plain).
+   the settled channel, not in the holds. Read without the check, the
+   estimate there would be 2112 uV rms (2123 uV plain). The CMFB's new
+   references (below) take it out: with the whole core extracted the noise
+   deck's operating point at fast_cold sits 1.46 mV below vocm (0.98814 V
+   against 0.9896 V, ``signoff sim signoff/piglux.toml noise --corner
+   tt,fast_cold``).
 
 OTA layout
 ----------
@@ -592,3 +595,78 @@ DC gain blind to the layout
      - 87.74
      - 84.22
      - 90.57
+
+CMFB references
+---------------
+
+The first CMFB took vocm from a 6 MOhm divider of eight res_high_po strips
+of 1615 um and vref from a 9.6 MOhm resistor of six 1723 um strips into an
+NMOS diode, with a 0.5 pF MIM capacitor on each node: 23.3 mm of 0.35 um
+strip in all, which at any strip pitch of 1 um or more covers more than the
+capacitor block's 22,015 um2. The diode's current
+was (vdd - Vgs)/R, so vref did not follow the control voltage that the OTA
+needs at balance, and at fast_cold the outputs settled 11 mV below vocm.
+
+vocm now comes from two equal halves, each two lvt PMOS diodes of
+0.42/8 um in series in a well of its own with the body on the half's top
+node, so the two halves carry the same current at the same body bias and
+vocm is vdd/2 without trim. A high-threshold switch cuts it in power-down.
+vref comes from a copy of the OTA's control path on the bias: one bias-unit
+PMOS from vbp into two copies of xcm_ctrl, 3% wider, over two copies of
+xcm_limit, so vref is the control voltage of balance at twice its current
+and moves with process, supply and temperature as cmc does. Single diodes of
+l = 16 um failed to converge in the ss model, so each diode is two of 8 um.
+
+The decoupling capacitors are gone. Both refresh capacitors meet vocm and
+vref together in ph1, so at balance no charge comes back, and after a
+common-mode error the same charge still has to leave through the diodes:
+after a 0.36 V error at slow_cold vocm ends that ph1 48 mV high without the
+0.5 pF and 58 mV high with it, as the comment beside them records.
+
+Row held to the schematic by the bias
+   As in the OTA's configuration, listing piglux_bias with no layout made
+   signoff judge the CMFB's row on the schematic only and fail it with
+   "piglux_bias has no layout yet". The bench includes the bias schematic
+   as a part of the bench, and the configuration lists the CMFB alone.
+
+The CMFB's own row, swing_common_mode, holds the settled output common mode
+within 10 mV of vdd/2 with the outputs at +0.8 V and -0.8 V differential,
+around an ideal output stage that balances at vref:
+
+.. list-table:: Output common-mode error at full swing, worst of +0.8 and -0.8 V (mV)
+   :header-rows: 1
+
+   * - netlist
+     - tt
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - schematic, ``signoff sim signoff/piglux_cmfb.toml cmfb_swing --schematic``
+     - -0.3581
+     - -0.1182
+     - -0.2464
+     - -0.3517
+   * - extracted, ``signoff run signoff/piglux_cmfb.toml``
+     - -0.3418
+     - 0.2593
+     - -0.5142
+     - -0.5393
+
+The extracted switch and plate parasitics change the charge that each
+refresh leaves on cmc, by at most 0.38 mV (slow_cold).
+
+CMFB layout
+-----------
+
+The CMFB is drawn by layout/piglux_cmfb.tcl. The outp half lies west of the
+axis and the outn half mirrors it, so each switch and capacitor has its twin
+at the same distance from the axis. The switch row carries the twelve
+refresh switches and the cmc clamp, with source, drain and gate tracks on
+metal3; the phase logic (inverters and the two NOR gates of the
+non-overlap latch) is a row of standard cells on the axis above it; the two
+0.25 pF sense, two 0.5 pF refresh and the 1 pF hold capacitors stand in a
+row above the logic, each half's plates mirrored, with metal4 risers from
+the tracks into the plates. The vocm divider and the control reference lie
+below the switch row. The drawn area is 5,974 um2 (piglux_cmfb.area_um2 of
+``signoff run signoff/piglux_cmfb.toml``), a quarter of the capacitor
+block's 22,015 um2.

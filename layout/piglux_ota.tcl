@@ -136,19 +136,21 @@ foreach side {p n} {
 }
 
 # nulling resistors beside the outer units
-# Each runs down from the height of its capacitor row, zero end on top.
+# Each runs down from the height of its capacitor row, zero end on top, and
+# its length is the schematic's.
+set rz_l 96
 set rz_x(p) [expr {$cap_x(xcc_p1) - 16.0}]
 set rz_x(n) [expr {$cap_x(xcc_n1) + 16.0}]
-set rz_y [expr {$cap_y - 28.0}]
+set rz_y [expr {$cap_y + 10.0 - $rz_l / 2.0}]
 foreach {side strip} [list p [expr {$cap_x(xcc_p1) - 13.095}] n [expr {$cap_x(xcc_n1) + 13.095}]] {
-    device xrz_$side sky130_fd_pr__res_high_po_0p35 $rz_x($side) $rz_y 0 w 0.35 l 76
-    set zero_y [expr {$rz_y + 39.0}]
+    device xrz_$side sky130_fd_pr__res_high_po_0p35 $rz_x($side) $rz_y 0 w 0.35 l $rz_l
+    set zero_y [expr {$rz_y + $rz_l / 2.0 + 1.0}]
     via zero_${side}_end m1 m4 $rz_x($side) $zero_y
     wire zero_${side}_lead m4 [expr {min($rz_x($side), $strip) - 0.25}] [expr {$zero_y - 0.25}] \
         [expr {max($rz_x($side), $strip) + 0.25}] [expr {$zero_y + 0.25}]
 }
-set out_y(p) [expr {$rz_y - 39.5}]
-set out_y(n) [expr {$rz_y - 38.5}]
+set out_y(p) [expr {$rz_y - $rz_l / 2.0 - 1.5}]
+set out_y(n) [expr {$rz_y - $rz_l / 2.0 - 0.5}]
 foreach side {p n} {
     via out${side}_end m1 m4 $rz_x($side) $out_y($side)
     tap out$side m4 $rz_x($side) $rz_x($side) $out_y($side)

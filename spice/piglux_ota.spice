@@ -97,10 +97,10 @@ xmirror_sw mirror_src pd_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as
 * Cc is two equal 1.25 pF units, since the kit's MIM cell stops at 30 um a side.
 xcc_p1 stage1p zero_p sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ half of the 2.5 pF that puts the crossover near 1 MHz at tt
 xcc_p2 stage1p zero_p sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ other half
-xrz_p zero_p outp vss sky130_fd_pr__res_high_po w=0.35 l=76 $ about 70 kOhm, a left-half-plane zero near 1 MHz for phase
+xrz_p zero_p outp vss sky130_fd_pr__res_high_po w=0.35 l=96 $ about 88 kOhm, a left-half-plane zero below the crossover for phase; 76 um lost 6 to 7 deg of margin to the drawn first-stage wiring
 xcc_n1 stage1n zero_n sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ matches xcc_p1
 xcc_n2 stage1n zero_n sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ matches xcc_p2
-xrz_n zero_n outn vss sky130_fd_pr__res_high_po w=0.35 l=76 $ matches xrz_p
+xrz_n zero_n outn vss sky130_fd_pr__res_high_po w=0.35 l=96 $ matches xrz_p
 
 * power-down clamps
 xoff_stage_p stage1p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clamp only
