@@ -37,7 +37,7 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 # The drawn blocks sign off alone first, then the channel on their extractions.
-SIGNOFF_CONFIGS := signoff/piglux_capacitors.toml signoff/piglux_commutator.toml signoff/piglux.toml
+SIGNOFF_CONFIGS := signoff/piglux_capacitors.toml signoff/piglux_commutator.toml signoff/piglux_ota.toml signoff/piglux_cmfb.toml signoff/piglux.toml
 
 signoff: all
 	status=0; \

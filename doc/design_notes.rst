@@ -670,3 +670,45 @@ the tracks into the plates. The vocm divider and the control reference lie
 below the switch row. The drawn area is 5,974 um2 (piglux_cmfb.area_um2 of
 ``signoff run signoff/piglux_cmfb.toml``), a quarter of the capacitor
 block's 22,015 um2.
+
+Drawn core in the channel
+-------------------------
+
+With the OTA, the CMFB, the commutator and the capacitors drawn, every row
+of signoff/piglux.toml simulates their extracted netlists (capacitance only)
+and the bias as a schematic. The wires between the blocks stay the
+channel's estimates, since the blocks are not yet placed together.
+
+Operating point lost on the drawn core
+   With the whole core extracted, the noise deck's operating point at tt
+   failed its direct, gmin and source-stepping solutions, fell back to a
+   transient one and landed with both outputs at 1.495 V, 595 mV off vocm;
+   ota_loop at fast_cold landed at 1.696 V and 0.414 V. The settled
+   transient was right (outputs 0.8997 V at tt). Swapping single blocks
+   back to their schematics did not isolate one block: the operating point
+   converged with the OTA and CMFB extracted and the commutator and
+   capacitors as schematics, and failed with only the OTA as a schematic.
+   The nodesets covered the analog nodes but none of the logic in the
+   commutator, the capacitors' reset and clamp and the CMFB's phases, so
+   those started at 0 V. With a nodeset on every named node of every block
+   (benches/parts/channel_nodesets.spice, shared by the three decks) the
+   noise deck's operating point converges in its first iterations at tt
+   and fast_cold, 0.90002 V at tt. ota_loop also sets the reset and clamp
+   nodes to their closed state before its reset operating point.
+
+Integrating-loop margin taken by the drawn first stage
+   ota_loop on the extracted core gave 62.97 deg at tt, 63.34 at
+   slow_cold, 62.01 at fast_hot and 60.40 at fast_cold (``signoff sim
+   signoff/piglux.toml ota_loop --corner tt,slow_cold,fast_hot,fast_cold``),
+   against 69.53, 69.11 and 68.81 deg on the schematic at the first three:
+   6 to 7 deg lost, with fast_cold 0.4 deg above the row. The extraction
+   puts 132 fF on stage1p and 111 fF on stage1n, 22.8 fF of it between the
+   two, which counts twice for the differential loop. With the nulling
+   resistor that capacitance makes a pole near 1/(2 pi Rz C1), a few MHz,
+   close enough to the 1.0 to 1.2 MHz crossover to take the phase. Moving
+   the left-half-plane zero down pays it back: on the extracted netlist
+   with the strip lengthened to 96 um, ota_loop gave 67.10 deg at tt
+   (crossover 1209 kHz), 65.01 at fast_cold (1355 kHz) and 65.94 at
+   fast_hot (1407 kHz); 104 um gave 67.43 deg at tt, little more. The
+   resistors are now 96 um in the schematic and the layout, and the zero
+   end stays where it was, so the drawn area is unchanged.

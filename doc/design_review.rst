@@ -155,9 +155,12 @@ with its figures in ``doc/design_notes.rst``).
      - vocm and vref came from 21 MOhm of high_po, more area than both
        integrating capacitors.
      - medium
-     - References from bias units and short device stacks.
-     - cm_loop and frames at every corner; the CMFB's analog
-       configuration gives its area.
+     - vocm from two equal halves of stacked lvt PMOS diodes, vref from a
+       copy of the OTA's control path on the bias units; the decoupling
+       capacitors dropped. The drawn CMFB is 5,974 um2 in all.
+     - cm_loop and frames at every corner on the extracted CMFB; the
+       CMFB's analog configuration (row swing_common_mode) gives its
+       area.
      - covered
    * - R15
      - The operating points of ota_loop, cm_loop and noise converged only
@@ -165,8 +168,11 @@ with its figures in ``doc/design_notes.rst``).
        does not see an inner node left off its working point.
      - medium
      - Each deck's transient starts (uic) from the settled values at tt,
-       and before each op it sets nodesets from the end of that transient
-       through alterparam and reset.
+       and before each op it sets nodesets on every named node of every
+       block (benches/parts/channel_nodesets.spice) from the end of that
+       transient through alterparam and reset. With the drawn core, a
+       first list that left out the logic nodes sent the noise deck at tt
+       and ota_loop at fast_cold to a wrong operating point.
      - ota_loop, cm_loop and noise at every corner, with no fallback note
        in their logs.
      - covered

@@ -2,6 +2,7 @@
 
 With --compare, a second run's values (the schematic run beside an extracted
 one) are printed in parentheses wherever they differ by more than 0.1%.
+--format rst writes the same rows as a reStructuredText list-table.
 """
 
 import argparse
@@ -53,18 +54,18 @@ def differs(first, second):
     return any(abs(a - b) > 1e-3 * max(abs(a), abs(b), 1e-12) for a, b in zip(first, second))
 
 
-def markdown(config, values, compare=None):
+def rows(config, values, compare=None):
+    """One list of cells a row: name, limit, unit, the corners, worst and status."""
     bounds = limits(config)
     table, units, netlists = read(values)
     other = read(compare)[0] if compare else {}
-    header = "| row | limit | unit | " + " | ".join(CORNERS) + " | worst | status |"
-    lines = [header, "|---" * (len(CORNERS) + 5) + "|"]
+    found = []
     for name, (low, high, stretch) in bounds.items():
         limit = " to ".join(f"{bar:g}" for bar in (low, high) if bar is not None)
         limit = (f">= {low:g}" if high is None else f"<= {high:g}" if low is None else limit) + " (stretch)" * stretch
         measured = table.get(name)
         if not measured:
-            lines.append(f"| {name} | {limit} | |" + " |" * len(CORNERS) + " | not measured |")
+            found.append([name, limit, ""] + [""] * len(CORNERS) + ["", "not measured"])
             continue
         cells = []
         for corner in CORNERS:
@@ -77,8 +78,26 @@ def markdown(config, values, compare=None):
         pairs = [(label, value) for label, found in measured.items() for value in found]
         place, value = worst(pairs, low, high)
         met = (low is None or value >= low) and (high is None or value <= high)
-        lines.append(f"| {name} | {limit} | {units.get(name, '')} | " + " | ".join(cells)
-                     + f" | {value:.4g} at {place} | {'met' if met else 'missed'}, {source(netlists[name])} |")
+        found.append([name, limit, units.get(name, "")] + cells
+                     + [f"{value:.4g} at {place}", f"{'met' if met else 'missed'}, {source(netlists[name])}"])
+    return found
+
+
+HEADER = ["row", "limit", "unit", *CORNERS, "worst", "status"]
+
+
+def markdown(config, values, compare=None):
+    lines = ["| " + " | ".join(HEADER) + " |", "|---" * len(HEADER) + "|"]
+    for cells in rows(config, values, compare):
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def rst(config, values, compare=None):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [HEADER] + rows(config, values, compare):
+        lines.append(f"   * - {cells[0]}")
+        lines.extend(f"     - {cell}".rstrip() for cell in cells[1:])
     return "\n".join(lines) + "\n"
 
 
@@ -87,9 +106,11 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/piglux.toml")
     parser.add_argument("--values", default="build/signoff/piglux/spec/values.csv")
     parser.add_argument("--compare", help="values.csv of a second run, printed beside where it differs")
+    parser.add_argument("--format", choices=("markdown", "rst"), default="markdown")
     args = parser.parse_args(argv)
+    write = rst if args.format == "rst" else markdown
     try:
-        sys.stdout.write(markdown(args.config, args.values, args.compare))
+        sys.stdout.write(write(args.config, args.values, args.compare))
     except (OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

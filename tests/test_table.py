@@ -28,3 +28,15 @@ def test_compare_run_beside_and_extracted_label(tmp_path):
     cells = [cell.strip() for cell in line.split("|")]
     assert cells[4] == "0.8" and cells[7] == "0.9 (0.895)"
     assert line.endswith("met, extracted |")
+
+
+def test_rst_has_the_markdown_rows(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "gain"\nfigure = "frames.out_25n_v"\nmin = 0.68\nmax = 0.92\n'
+                      '[[spec]]\nname = "skew"\nfigure = "c.s"\nmax = 1\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,tt,0.80,V,extracted\n")
+    text = table.rst(config, values)
+    assert text.startswith(".. list-table::\n   :header-rows: 1\n")
+    assert "   * - gain\n     - 0.68 to 0.92\n     - V\n     - 0.8\n" in text
+    assert "     - met, extracted\n" in text and "     - not measured\n" in text
