@@ -13,9 +13,9 @@ BASE_PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup seq seq-gates benches layout test signoff check frames dark-full crossings clean
+.PHONY: all setup seq seq-gates benches layout extracted test signoff check frames dark-full crossings clean
 
-all: setup seq seq-gates layout
+all: setup seq seq-gates layout extracted
 
 # Python packages, in a venv of the project's own
 setup: $(VENV)/.installed
@@ -68,6 +68,19 @@ build/layout/%.gds: layout/%.tcl $(LAYOUT_PROCS)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -f $@ || { cat build/layout/$*.log; exit 1; }
+
+# Netlists of the drawn blocks for the channel's benches
+# signoff extracts each block, in its own configuration, as Magic draws it
+# finger by finger, and piglux.extracted joins each device's fingers again
+# (m and mult), which keeps the channel's long benches near the schematic's
+# run time.
+EXTRACTED := $(patsubst build/layout/%.gds,build/extracted/joined/%.spice,$(LAYOUT_GDS))
+
+extracted: $(EXTRACTED)
+
+build/extracted/joined/%.spice: build/layout/%.gds piglux/extracted.py $(VENV)/.installed
+	signoff extract signoff/$*.toml $* --to build/extracted
+	$(PYTHON) -m piglux.extracted build/extracted/$*.spice --out build/extracted/joined
 
 # 32-cycle dark frames at every corner, samples 1 and 2, outside CI
 # These take several minutes a run, so they use two cores whatever JOBS is.

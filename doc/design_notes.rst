@@ -712,3 +712,24 @@ Integrating-loop margin taken by the drawn first stage
    fast_hot (1407 kHz); 104 um gave 67.43 deg at tt, little more. The
    resistors are now 96 um in the schematic and the layout, and the zero
    end stays where it was, so the drawn area is unchanged.
+
+Long benches too slow on Magic's netlist
+   Magic extracts every finger as a transistor of its own: 275 in the OTA,
+   where the schematic has 51 instances with m. On that netlist one dark
+   sample at tt took 255 s against 125 s on the schematic (both timed with
+   /usr/bin/time while the machine ran eight other simulations), and the
+   32-cycle frames bench had not finished after 57 minutes at any corner,
+   against its 60-minute limit; the whole run would have passed the 100
+   minutes that CI may take. piglux/extracted.py now joins the fingers of
+   each device again (same model, size, gate, bulk and pair of nets) into
+   one instance with m = N and mult = N, averages the drain and source
+   areas so that N times them is Magic's total, leaves out the dummies and
+   keeps every extracted capacitor. ``make extracted`` writes these
+   netlists from ``signoff extract`` of each block's own configuration, and
+   signoff/piglux.toml gives them as the blocks' extracted netlists, which
+   signoff matches against the schematics before it simulates them. The
+   same dark sample took 172 s on them. mult matters for the mismatch rows:
+   the kit's models divide the mismatch sigma by sqrt(mult), so a joined
+   device draws as N fingers do. The schematics give only m, so on the
+   schematic a device of m = 20 draws the mismatch of one finger, and the
+   schematic's dark and ambient-mismatch figures are the more pessimistic.
