@@ -16,9 +16,13 @@ which is 32 mV/nA for N = 32, T_on = 5 us and Cf = 10 pF, or 0.8 V for
 25 nA. The amplifier, its common-mode feedback and the bias are powered only
 while a frame runs.
 
-All figures below come from schematic simulations in ngspice with the kit's
-models, run by ``signoff run signoff/piglux.toml`` (the run is named with
-each table). Nothing has been drawn or extracted yet.
+The OTA, the common-mode feedback, the commutator and the capacitors are
+drawn (Layout, below). Unless a table says otherwise, its figures come from
+ngspice with the kit's models on those four blocks as extracted from their
+layouts (capacitance only) and the bias as a schematic, run by ``signoff run
+signoff/piglux.toml``; the run is named with each table. The wires between
+the blocks are still the channel's estimates, since the blocks are not yet
+placed together.
 
 Pins
 ----
@@ -405,13 +409,54 @@ circuit. The samples at tick 7 put the window one tick ahead of the edges,
 which changes the response between the nulls (0.50 of f(x) at low
 frequency, 2.08 at x = 1.516). This is listed as open.
 
+Layout
+------
+
+Each drawn block is a short Magic script in layout/ that places the kit's
+device generators and standard cells and draws every wire as a named
+rectangle; ``make layout`` writes build/layout/BLOCK.gds. Each block has an
+analog configuration of its own, signoff/BLOCK.toml, with DRC, LVS,
+capacitance extraction and one row on the block alone, run by CI before the
+channel. Areas are the ``BLOCK.area_um2`` figures of those runs; the blocks
+are not yet placed together, so there is no channel area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area (um2)
+     - its own row
+   * - piglux_capacitors
+     - 22,015
+     - each capacitor's extracted value within 0.3% of the schematic's
+   * - piglux_ota
+     - 21,908
+     - open-loop DC gain of at least 80 dB over the output swing
+   * - piglux_commutator
+     - 6,198
+     - on-resistance of at most 3500 Ohm
+   * - piglux_cmfb
+     - 5,974
+     - output common mode within 10 mV of vdd/2 at +0.8 and -0.8 V
+   * - drawn in all
+     - 56,095
+     -
+
 Plots
 -----
 
-- ``frames_transfer.png``: frame output against LED current at the three
+Written by ``python -m piglux.plots --netlist "extracted core"`` from the
+CI run of ``signoff run signoff/piglux.toml``, except the window's response:
+
+- ``frames_transfer.png``: frame output against LED current at the four
   corners, with and without 0.3 uA of ambient.
 - ``frame_start.png``: the outputs and the summing-node difference over the
   first cycles of the 25 nA frame at tt.
-- ``loop_gain.png``: the integrating loop's return ratio at the three
+- ``loop_gain.png``: the integrating loop's return ratio at the four
   corners.
-- ``window_response.png``: the frame window's response.
+- ``window_response.png``: the frame window's response, computed by
+  ``piglux.window`` with no circuit.
+
+Layout plots, written by ``piglux/layout_plot.py`` from the GDS that ``make
+layout`` builds: ``layout_piglux_ota.png``, ``layout_piglux_cmfb.png``,
+``layout_piglux_commutator.png`` and ``layout_piglux_capacitors.png``.

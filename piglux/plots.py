@@ -1,6 +1,7 @@
 """Datasheet plots from the runs of `signoff run signoff/piglux.toml`.
 
-Each plot names the run it comes from and says that it is the schematic.
+Each plot names the run it comes from and whether that run simulated the
+schematic or the extracted core (--netlist).
 """
 
 import argparse
@@ -16,8 +17,8 @@ import numpy as np  # noqa: E402
 from . import frames, loop, window  # noqa: E402
 from .raw import read_one  # noqa: E402
 
-CORNERS = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
-STYLE = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
+CORNERS = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98, "fast_cold": 1.98}
+STYLE = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3", "fast_cold": "C4"}
 
 
 def _save(figure, path, source):
@@ -27,7 +28,7 @@ def _save(figure, path, source):
     plt.close(figure)
 
 
-def transfer(runs, out):
+def transfer(runs, out, netlist):
     figure, axes = plt.subplots(figsize=(6, 4))
     currents = np.array([0, 25])
     axes.plot(currents, currents * 0.032, "k--", lw=1, label="32 mV/nA")
@@ -41,10 +42,10 @@ def transfer(runs, out):
     axes.set_ylabel("frame output, differential (V)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
-    _save(figure, out / "frames_transfer.png", "signoff run, frames bench, schematic")
+    _save(figure, out / "frames_transfer.png", f"signoff run, frames bench, {netlist}")
 
 
-def waveform(runs, out):
+def waveform(runs, out, netlist):
     plot = read_one(runs / "frames" / "tt" / "frames.raw", "transient")
     found = frames.frames(plot, CORNERS["tt"])
     frame = max(found, key=lambda item: (item.iled_na, -item.iamb_ua))
@@ -61,10 +62,10 @@ def waveform(runs, out):
     axes[1].set_ylabel("pdp - pdn (mV)")
     axes[1].set_xlabel(f"time from reset release (us), {frame.iled_na:g} nA")
     axes[1].grid(alpha=0.3)
-    _save(figure, out / "frame_start.png", "signoff run, frames bench at tt, schematic")
+    _save(figure, out / "frame_start.png", f"signoff run, frames bench at tt, {netlist}")
 
 
-def loop_gain(runs, out):
+def loop_gain(runs, out, netlist):
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for corner in CORNERS:
         plot = read_one(runs / "ota_loop" / corner / "ota_int_ac.raw", "ac")
@@ -82,7 +83,7 @@ def loop_gain(runs, out):
     axes[1].set_xlabel("frequency (Hz)")
     for one in axes:
         one.grid(alpha=0.3, which="both")
-    _save(figure, out / "loop_gain.png", "signoff run, ota_loop bench integrating, schematic")
+    _save(figure, out / "loop_gain.png", f"signoff run, ota_loop bench integrating, {netlist}")
 
 
 def response(out):
@@ -103,11 +104,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--runs", default="build/signoff/piglux/spec", help="the spec folder of a signoff run")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--netlist", choices=("schematic", "extracted core"), required=True,
+                        help="what the run simulated, printed on each plot")
     args = parser.parse_args(argv)
     runs, out = Path(args.runs), Path(args.out)
-    transfer(runs, out)
-    waveform(runs, out)
-    loop_gain(runs, out)
+    transfer(runs, out, args.netlist)
+    waveform(runs, out, args.netlist)
+    loop_gain(runs, out, args.netlist)
     response(out)
     return 0
 
