@@ -733,3 +733,46 @@ Long benches too slow on Magic's netlist
    device draws as N fingers do. The schematics give only m, so on the
    schematic a device of m = 20 draws the mismatch of one finger, and the
    schematic's dark and ambient-mismatch figures are the more pessimistic.
+
+Loop decks' operating-point check under mismatch
+   A run of ota_loop, cm_loop and noise with two mismatch samples at tt
+   (``signoff sim signoff/piglux.toml ... --corner tt --samples 2``, outside
+   CI, whose loop rows run without mismatch) stopped sample 2 at the decks'
+   10 mV check: outputs 0.8913 V and 0.8763 V against vocm 0.8984 V. The
+   holds close the differential loop at DC through 100 GOhm across each
+   capacitor against 10 GOhm to the summing-node source, a DC gain near 11,
+   so an input offset of about 1.4 mV sits as 15 mV between the outputs;
+   the check takes each output against vocm, so it reads the offset as an
+   operating point off its working point. It is open: the check should take
+   the output common mode, or the holds should null the offset, before the
+   loop rows are run under mismatch.
+
+Ambient under mismatch missed at slow_cold
+   The CI run on the extracted core (``.ci/run`` on a clean clone) gave the
+   ambient_mismatch row -0.2528 nA at slow_cold, 3 sigma of 30 samples
+   (mean -0.047, sigma 0.068), against 0.25; tt, fast_hot and fast_cold
+   stay within 0.106 nA. The schematic misses by more at slow_cold, -0.2993
+   nA (``signoff sim signoff/piglux.toml dark --schematic --samples 30
+   --corner slow_cold``; sigma 0.090, since the schematic's m devices draw
+   one finger's mismatch), so extraction did not cause it. Read from that
+   run's waveforms:
+
+   - The swap-opening skew, the time from set A opening to set B opening
+     less 5 us, is 0.122 ns in the worst sample (9, -0.242 nA) and 0.088
+     ns in a typical one (1, -0.021 nA). A shift of 0.25 nA would need
+     about 2 ns, so the commutator's timing is not the cause.
+   - Under 0.3 uA of ambient the differential output still ramps at about
+     55 mV/us at the tick-7 samples. Taken from the outputs at the sample
+     instants, the shift is +0.146 nA in the mean (sigma 0.073) at
+     slow_cold; the sampler's held values move it to -0.047 nA. Both the
+     channel's response at the instants and the sampler's hold under a
+     ramp enter the row.
+   - Edits to one sample's netlist (decoupling on vocm and vref, shorter
+     vocm diodes) changed that sample's supply current from 11.29 to about
+     10.8 uA, so they changed its random draws and cannot be read as the
+     same sample; only whole 30-sample runs compare designs.
+
+   The plan's sampling window, which puts both samples on commutation
+   edges with equal guards, takes the samples off the ramp's middle. It is
+   the repair to try first (sampling_window in signoff/pending), and the
+   row stays pending until it is tried.

@@ -54,8 +54,13 @@ def differs(first, second):
     return any(abs(a - b) > 1e-3 * max(abs(a), abs(b), 1e-12) for a, b in zip(first, second))
 
 
-def rows(config, values, compare=None):
-    """One list of cells a row: name, limit, unit, the corners, worst and status."""
+def rows(config, values, compare=None, label=None):
+    """One list of cells a row: name, limit, unit, the corners, worst and status.
+
+    label names what the run simulated, in place of the values' netlist
+    column; signoff writes "schematic" there for any bench with a cell that
+    has no layout, as the bias in the channel's benches.
+    """
     bounds = limits(config)
     table, units, netlists = read(values)
     other = read(compare)[0] if compare else {}
@@ -79,23 +84,23 @@ def rows(config, values, compare=None):
         place, value = worst(pairs, low, high)
         met = (low is None or value >= low) and (high is None or value <= high)
         found.append([name, limit, units.get(name, "")] + cells
-                     + [f"{value:.4g} at {place}", f"{'met' if met else 'missed'}, {source(netlists[name])}"])
+                     + [f"{value:.4g} at {place}", f"{'met' if met else 'missed'}, {label or source(netlists[name])}"])
     return found
 
 
 HEADER = ["row", "limit", "unit", *CORNERS, "worst", "status"]
 
 
-def markdown(config, values, compare=None):
+def markdown(config, values, compare=None, label=None):
     lines = ["| " + " | ".join(HEADER) + " |", "|---" * len(HEADER) + "|"]
-    for cells in rows(config, values, compare):
+    for cells in rows(config, values, compare, label):
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
-def rst(config, values, compare=None):
+def rst(config, values, compare=None, label=None):
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [HEADER] + rows(config, values, compare):
+    for cells in [HEADER] + rows(config, values, compare, label):
         lines.append(f"   * - {cells[0]}")
         lines.extend(f"     - {cell}".rstrip() for cell in cells[1:])
     return "\n".join(lines) + "\n"
@@ -107,10 +112,11 @@ def main(argv=None):
     parser.add_argument("--values", default="build/signoff/piglux/spec/values.csv")
     parser.add_argument("--compare", help="values.csv of a second run, printed beside where it differs")
     parser.add_argument("--format", choices=("markdown", "rst"), default="markdown")
+    parser.add_argument("--label", help="what the run simulated, for the status column (default: the netlist column)")
     args = parser.parse_args(argv)
     write = rst if args.format == "rst" else markdown
     try:
-        sys.stdout.write(write(args.config, args.values, args.compare))
+        sys.stdout.write(write(args.config, args.values, args.compare, args.label))
     except (OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

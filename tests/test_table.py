@@ -40,3 +40,11 @@ def test_rst_has_the_markdown_rows(tmp_path):
     assert text.startswith(".. list-table::\n   :header-rows: 1\n")
     assert "   * - gain\n     - 0.68 to 0.92\n     - V\n     - 0.8\n" in text
     assert "     - met, extracted\n" in text and "     - not measured\n" in text
+
+
+def test_label_names_the_run(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "gain"\nfigure = "frames.out_25n_v"\nmin = 0.68\nmax = 0.92\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,tt,0.80,V,schematic\n")
+    assert table.markdown(config, values, label="extracted core").splitlines()[2].endswith("met, extracted core |")
