@@ -81,10 +81,13 @@ from start to ready.
 Characteristics
 ---------------
 
-Figures from ``signoff run signoff/piglux.toml`` on the schematic, at tt,
-slow_cold and fast_hot. The dark output gives the 3 sigma band of 30
-fixed-seed mismatch samples. The noise row is an estimate from .noise. The
-last five rows are the project's own, from the plan's budgets.
+Figures from ``signoff run signoff/piglux.toml`` on the extracted core, the
+run that CI makes, at tt, slow_cold, fast_hot and fast_cold. In parentheses
+is the same row on the schematics (SCHRUN) where the two differ by more than
+0.1%. The dark rows give the 3 sigma band of 30 fixed-seed mismatch samples.
+The noise row is an estimate from .noise. The rows below the stretch rows
+are the project's own, from the plan's budgets. Written by ``python -m
+piglux.table --format rst``.
 
 .. list-table::
    :header-rows: 1
@@ -95,175 +98,197 @@ last five rows are the project's own, from the plan's budgets.
      - tt
      - slow_cold
      - fast_hot
+     - fast_cold
      - worst
      - status
    * - gain
      - 0.68 to 0.92
      - V
-     - 0.7963
-     - 0.6838
-     - 0.9153
-     - 0.6838 at slow_cold
-     - met, schematic
+     - 0.7887
+     - 0.6952
+     - 0.8922
+     - 0.8994
+     - 0.6952 at slow_cold
+     - met, extracted core
    * - ambient_rejection
      - <= 0.25
      - nA
-     - 0.06316
-     - 0.09325
-     - 0.06294
-     - 0.09325 at slow_cold
-     - met, schematic
+     - 0.0274
+     - 0.0942
+     - 0.009055
+     - 0.02812
+     - 0.0942 at slow_cold
+     - met, extracted core
    * - dark_output
      - -16 to 16
      - mV
-     - -4.063 / 4.976
-     - -3.89 / 3.81
-     - -4.781 / 5.907
-     - 5.907 at fast_hot (3sigma of 30 samples)
-     - met, schematic
+     - -3.779 / 4.042
+     - -2.89 / 3.29 (-3.145 / 3.215)
+     - -4.623 / 4.601
+     - -4.783 / 4.863
+     - 4.863 at fast_cold (3sigma of 30 samples)
+     - met, extracted core
    * - output_noise
      - <= 300
      - uV rms
-     - 2247
-     - 2056
-     - 2445
-     - 2445 at fast_hot
-     - missed, schematic
+     - 2393
+     - 2178
+     - 2593
+     - 2246
+     - 2593 at fast_hot
+     - missed, extracted core
    * - active_current
      - <= 20
      - uA
-     - 17.53
-     -  
-     -  
-     - 17.53 at tt
-     - met, schematic
+     - 17.68
+     -
+     -
+     -
+     - 17.68 at tt
+     - met, extracted core
    * - powerdown_current
      - <= 100
      - nA
-     - 29.33
-     - 23.26
-     - 58.65
-     - 58.65 at fast_hot
-     - met, schematic
+     - 29.35
+     - 23.27
+     - 58.76
+     - 42.53
+     - 58.76 at fast_hot
+     - met, extracted core
    * - wake_up
      - <= 50
      - us
      - 41.35
      - 41.35
      - 41.35
+     - 41.35
      - 41.35 at tt
-     - met, schematic
+     - met, extracted core
    * - function_typical
      - <= 15
      - % of 0.8 V
-     - 0.6916
-     -  
-     -  
-     - 0.6916 at tt
-     - met, schematic
+     - 1.467
+     -
+     -
+     -
+     - 1.467 at tt
+     - met, extracted core
    * - function
      - <= 15
      - % of 0.8 V
-     - 0.6916
-     - 14.84
-     - 14.41
-     - 14.84 at slow_cold
-     - met, schematic
+     - 1.467
+     - 13.43
+     - 11.52
+     - 12.43
+     - 13.43 at slow_cold
+     - met, extracted core
    * - ota_stability
      - >= 60
      - deg
-     - 68.56
-     - 68.09
-     - 67.89
-     - 67.89 at fast_hot
-     - met, schematic
+     - 67.11
+     - 68.45
+     - 65.96
+     - 65.06
+     - 65.06 at fast_cold
+     - met, extracted core
    * - ota_reset_stability
      - >= 45
      - deg
-     - 103.9
-     - 99.46
-     - 124.9
-     - 99.46 at slow_cold
-     - met, schematic
+     - 104.7
+     - 102.1
+     - 125.2
+     - 111.1
+     - 102.1 at slow_cold
+     - met, extracted core
    * - cm_stability
      - >= 45
      - deg
-     - 78.27
-     - 82.43
-     - 75.64
-     - 75.64 at fast_hot
-     - met, schematic
+     - 79.88
+     - 84.2
+     - 77.14
+     - 74.51
+     - 74.51 at fast_cold
+     - met, extracted core
    * - bias_startup
      - >= 100
      - nA
      - 247.7
      - 197.2
      - 326.2
+     - 272.7
      - 197.2 at slow_cold
-     - met, schematic
+     - met, extracted core
    * - model_agreement
      - -3 to 3
-     -  
-     -  
-     -  
-     -  
-     -  
+     -
+     -
+     -
+     -
+     -
+     -
      - not measured
    * - sequencer_bench
      - <= 0
-     -  
-     -  
-     -  
-     -  
-     -  
+     -
+     -
+     -
+     -
+     -
+     -
      - not measured
    * - sequencer_reset
      - <= 0
-     -  
-     -  
-     -  
-     -  
-     -  
+     -
+     -
+     -
+     -
+     -
+     -
      - not measured
    * - sequencer_setup_slack
      - >= 0
-     -  
-     -  
-     -  
-     -  
-     -  
+     -
+     -
+     -
+     -
+     -
+     -
      - not measured
    * - sequencer_hold_slack
      - >= 0
-     -  
-     -  
-     -  
-     -  
-     -  
+     -
+     -
+     -
+     -
+     -
+     -
      - not measured
    * - sequencer_routing
      - <= 0
-     -  
-     -  
-     -  
-     -  
-     -  
+     -
+     -
+     -
+     -
+     -
+     -
      - not measured
    * - ambient_rejection_0u5
      - <= 0.25 (stretch)
      - nA
-     - 0.1246
-     - 0.09136
-     - 0.1437
-     - 0.1437 at fast_hot
-     - met, schematic
+     - 0.0299
+     - 0.1371
+     - 0.04106
+     - 0.05569
+     - 0.1371 at slow_cold
+     - met, extracted core
    * - model_tone_rejection
      - <= 5 (stretch)
-     -  
-     -  
-     -  
-     -  
-     -  
+     -
+     -
+     -
+     -
+     -
+     -
      - not measured
    * - commutator_on_resistance
      - <= 3500
@@ -271,40 +296,63 @@ last five rows are the project's own, from the plan's budgets.
      - 858.6
      - 2174
      - 777.1
+     - 682.4
      - 2174 at slow_cold
-     - met, schematic
+     - met, extracted core
    * - commutator_nonoverlap_min
      - >= 10
      - ns
-     - 20.21
-     - 41.92
-     - 12.06
-     - 12.06 at fast_hot
-     - met, schematic
+     - 22.73
+     - 46.77
+     - 13.63
+     - 13.72
+     - 13.63 at fast_hot
+     - met, extracted core
    * - commutator_nonoverlap_max
      - <= 50
      - ns
-     - 20.23
-     - 41.98
-     - 12.09
-     - 41.98 at slow_cold
-     - met, schematic
+     - 22.74
+     - 46.79
+     - 13.64
+     - 13.74
+     - 46.79 at slow_cold
+     - met, extracted core
    * - commutator_open_skew
      - <= 1
      - ns
-     - 0.08485
-     - 0.2312
-     - 0.09489
-     - 0.2312 at slow_cold
-     - met, schematic
+     - 0.0101
+     - 0.07077
+     - 0.1627
+     - 0.1074
+     - 0.1627 at fast_hot
+     - met, extracted core
+   * - commutator_plate_lead
+     - >= 0.1
+     - ns
+     - 0.2804
+     - 0.4171
+     - 0.2806
+     - 0.2628
+     - 0.2628 at fast_cold
+     - met, extracted core
+   * - ambient_mismatch
+     - -0.25 to 0.25
+     - nA
+     - -0.05458 / 0.1058
+     - -0.2528 / 0.1579 (-0.2993 / 0.2428)
+     - -0.03734 / 0.07327
+     - -0.03866 / 0.01586
+     - -0.2528 at slow_cold (3sigma of 30 samples)
+     - missed, extracted core
    * - swap_settling
      - <= 1
      - mV
-     - 0.01526
-     - 0.4263
-     - 0.007683
-     - 0.4263 at slow_cold
-     - met, schematic
+     - 0.02767
+     - 0.6972
+     - 0.01437
+     - 0.01167
+     - 0.6972 at slow_cold
+     - met, extracted core
 
 Gain budget
 -----------
@@ -355,12 +403,29 @@ signoff/piglux_capacitors.toml capacitors``, capacitor A). The terms are in
      - 0.8964
      - 0.9020
    * - margin to the row (% of 0.8 V)
-     - 
+     -
      - 2.0
      - 2.9
      - 2.2
+   * - measured, extracted core (V)
+     - 0.7887
+     - 0.6952
+     - 0.8922
+     - 0.8994
+   * - measured margin (% of 0.8 V)
+     -
+     - 1.9
+     - 3.5
+     - 2.6
 
-The capacitor spread is the kit's MIM corner and cannot be centred. The lag
+The terms come from the breakdown on the schematic with the first
+nulling resistor (76 um). The measured row is the frames bench of the CI
+run on the extracted core with the 96 um resistor, whose higher crossover
+should shorten the lag a little; it reads 0.10% (slow_cold) to 0.47%
+(fast_hot) under the expected output. The breakdown has not been run again
+on the extracted core, so how that difference splits between the shorter
+lag and the extracted wiring is not known. The capacitor spread is the kit's MIM corner
+and cannot be centred. The lag
 (Cc/gm1 times the ramp) tracks the bias resistor and is the only large term
 left, so the unit cell was sized against it (24.45 um, 9.68 pF for eight at
 tt). The lag could be cut further only with a faster loop, which costs

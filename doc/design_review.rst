@@ -129,7 +129,8 @@ with its figures in ``doc/design_notes.rst``).
        sampling kernel and prints the plain 64-times figure beside it.
        Three changes aimed at the noise were tried and recorded with the
        bound (design notes, Noise). The measured excess over
-       the pair is 2.2 dB.
+       the pair is 2.2 dB. On the extracted core the estimate is 2178 to
+       2593 uV rms over the four corners.
      - noise at every corner (row output_noise); tests/test_noise.py
        checks the kernel on white and 1/f densities against closed forms.
      - open
@@ -140,7 +141,8 @@ with its figures in ``doc/design_notes.rst``).
      - The gain broken down by runs at each corner, the lag centred by
        the unit cell (24.45 um), and a per-corner budget in the datasheet
        with the capacitor value from the capacitor block's bench.
-     - frames at every corner on the extracted core (row gain); the
+     - frames at every corner on the extracted core (row gain; 1.9% of
+       0.8 V to spare at slow_cold, 2.6% at fast_cold in the CI run); the
        budget table in doc/datasheet.rst.
      - covered
    * - R13
@@ -148,8 +150,11 @@ with its figures in ``doc/design_notes.rst``).
        generator draws.
      - high
      - Two equal 24.85 um units a side, in the schematic and the layout.
+       The drawn first stage took 6 to 7 deg of the integrating loop's
+       margin, and the nulling resistors went from 76 to 96 um for it.
      - LVS of piglux_ota in its analog configuration; ota_loop on the
-       extracted OTA.
+       extracted OTA (65.06 deg at fast_cold, the least of the four
+       corners, in the CI run).
      - covered
    * - R14
      - vocm and vref came from 21 MOhm of high_po, more area than both
@@ -273,8 +278,10 @@ with its figures in ``doc/design_notes.rst``).
      - ``benches/commutator.sp`` at every corner (row
        commutator_open_skew). The dark bench adds a four-cycle frame with
        0.3 uA of ambient under the same 30 mismatch samples (row
-       ambient_mismatch, tests in ``tests/test_frames.py``).
-     - covered
+       ambient_mismatch, tests in ``tests/test_frames.py``). The row runs
+       and misses at slow_cold (-0.2528 nA on the extracted core); the
+       opening skew is not its cause (design notes).
+     - open
    * - S4
      - Samples at tick 7 put the frame window one tick ahead of the
        commutation edges. Its response differs from f(x) between the nulls

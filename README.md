@@ -34,57 +34,86 @@ between frames.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), measured
-by `signoff run signoff/piglux.toml`, the run that CI makes, at the corners tt
-(1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff,
-1.98 V, 70 C, low R and C). The dark output is the 3 sigma band of 30
-fixed-seed mismatch samples at each corner. The noise figure is an estimate
-from .noise (the datasheet gives its kernel). The rows below the stretch rows
-are the project's own, taken from the plan's budgets.
+Every figure below is from `signoff run signoff/piglux.toml`, the run that
+CI makes (X), on the drawn core: the OTA, the CMFB, the commutator and
+the capacitors simulated as extracted from their layouts (capacitance only,
+each device's fingers joined again by `make extracted`) and the bias as a
+schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C,
+high R and C), fast_hot (ff, 1.98 V, 70 C, low R and C) and fast_cold (ff,
+1.98 V, 0 C, low R and C). In parentheses beside a figure is the same row on
+the schematics (Y) wherever the two differ by more than 0.1%. The dark
+rows are the 3 sigma band of 30 fixed-seed mismatch samples at each corner.
+The noise figure is an estimate from .noise (the datasheet gives its
+kernel). The rows below the stretch rows are the project's own, taken from
+the plan's budgets; the table is written by `python -m piglux.table`.
 
-| row | limit | unit | tt | slow_cold | fast_hot | worst | status |
-|---|---|---|---|---|---|---|---|
-| gain | 0.68 to 0.92 | V | 0.7963 | 0.6838 | 0.9153 | 0.6838 at slow_cold | met, schematic |
-| ambient_rejection | <= 0.25 | nA | 0.06316 | 0.09325 | 0.06294 | 0.09325 at slow_cold | met, schematic |
-| dark_output | -16 to 16 | mV | -4.063 / 4.976 | -3.89 / 3.81 | -4.781 / 5.907 | 5.907 at fast_hot (3sigma of 30 samples) | met, schematic |
-| output_noise | <= 300 | uV rms | 2247 | 2056 | 2445 | 2445 at fast_hot | missed, schematic |
-| active_current | <= 20 | uA | 17.53 |  |  | 17.53 at tt | met, schematic |
-| powerdown_current | <= 100 | nA | 29.33 | 23.26 | 58.65 | 58.65 at fast_hot | met, schematic |
-| wake_up | <= 50 | us | 41.35 | 41.35 | 41.35 | 41.35 at tt | met, schematic |
-| function_typical | <= 15 | % of 0.8 V | 0.6916 |  |  | 0.6916 at tt | met, schematic |
-| function | <= 15 | % of 0.8 V | 0.6916 | 14.84 | 14.41 | 14.84 at slow_cold | met, schematic |
-| ota_stability | >= 60 | deg | 68.56 | 68.09 | 67.89 | 67.89 at fast_hot | met, schematic |
-| ota_reset_stability | >= 45 | deg | 103.9 | 99.46 | 124.9 | 99.46 at slow_cold | met, schematic |
-| cm_stability | >= 45 | deg | 78.27 | 82.43 | 75.64 | 75.64 at fast_hot | met, schematic |
-| bias_startup | >= 100 | nA | 247.7 | 197.2 | 326.2 | 197.2 at slow_cold | met, schematic |
-| model_agreement | -3 to 3 | | | | | | not measured |
-| sequencer_bench | <= 0 | | | | | | not measured |
-| sequencer_reset | <= 0 | | | | | | not measured |
-| sequencer_setup_slack | >= 0 | | | | | | not measured |
-| sequencer_hold_slack | >= 0 | | | | | | not measured |
-| sequencer_routing | <= 0 | | | | | | not measured |
-| ambient_rejection_0u5 | <= 0.25 (stretch) | nA | 0.1246 | 0.09136 | 0.1437 | 0.1437 at fast_hot | met, schematic |
-| model_tone_rejection | <= 5 (stretch) | | | | | | not measured |
-| commutator_on_resistance | <= 3500 | Ohm | 858.6 | 2174 | 777.1 | 2174 at slow_cold | met, schematic |
-| commutator_nonoverlap_min | >= 10 | ns | 20.21 | 41.92 | 12.06 | 12.06 at fast_hot | met, schematic |
-| commutator_nonoverlap_max | <= 50 | ns | 20.23 | 41.98 | 12.09 | 41.98 at slow_cold | met, schematic |
-| commutator_open_skew | <= 1 | ns | 0.08485 | 0.2312 | 0.09489 | 0.2312 at slow_cold | met, schematic |
-| swap_settling | <= 1 | mV | 0.01526 | 0.4263 | 0.007683 | 0.4263 at slow_cold | met, schematic |
+| row | limit | unit | tt | slow_cold | fast_hot | fast_cold | worst | status |
+|---|---|---|---|---|---|---|---|---|
+| gain | 0.68 to 0.92 | V | 0.7887 | 0.6952 | 0.8922 | 0.8994 | 0.6952 at slow_cold | met, extracted core |
+| ambient_rejection | <= 0.25 | nA | 0.0274 | 0.0942 | 0.009055 | 0.02812 | 0.0942 at slow_cold | met, extracted core |
+| dark_output | -16 to 16 | mV | -3.779 / 4.042 | -2.89 / 3.29 (-3.145 / 3.215) | -4.623 / 4.601 | -4.783 / 4.863 | 4.863 at fast_cold (3sigma of 30 samples) | met, extracted core |
+| output_noise | <= 300 | uV rms | 2393 | 2178 | 2593 | 2246 | 2593 at fast_hot | missed, extracted core |
+| active_current | <= 20 | uA | 17.68 |  |  |  | 17.68 at tt | met, extracted core |
+| powerdown_current | <= 100 | nA | 29.35 | 23.27 | 58.76 | 42.53 | 58.76 at fast_hot | met, extracted core |
+| wake_up | <= 50 | us | 41.35 | 41.35 | 41.35 | 41.35 | 41.35 at tt | met, extracted core |
+| function_typical | <= 15 | % of 0.8 V | 1.467 |  |  |  | 1.467 at tt | met, extracted core |
+| function | <= 15 | % of 0.8 V | 1.467 | 13.43 | 11.52 | 12.43 | 13.43 at slow_cold | met, extracted core |
+| ota_stability | >= 60 | deg | 67.11 | 68.45 | 65.96 | 65.06 | 65.06 at fast_cold | met, extracted core |
+| ota_reset_stability | >= 45 | deg | 104.7 | 102.1 | 125.2 | 111.1 | 102.1 at slow_cold | met, extracted core |
+| cm_stability | >= 45 | deg | 79.88 | 84.2 | 77.14 | 74.51 | 74.51 at fast_cold | met, extracted core |
+| bias_startup | >= 100 | nA | 247.7 | 197.2 | 326.2 | 272.7 | 197.2 at slow_cold | met, extracted core |
+| model_agreement | -3 to 3 |  |  |  |  |  |  | not measured |
+| sequencer_bench | <= 0 |  |  |  |  |  |  | not measured |
+| sequencer_reset | <= 0 |  |  |  |  |  |  | not measured |
+| sequencer_setup_slack | >= 0 |  |  |  |  |  |  | not measured |
+| sequencer_hold_slack | >= 0 |  |  |  |  |  |  | not measured |
+| sequencer_routing | <= 0 |  |  |  |  |  |  | not measured |
+| ambient_rejection_0u5 | <= 0.25 (stretch) | nA | 0.0299 | 0.1371 | 0.04106 | 0.05569 | 0.1371 at slow_cold | met, extracted core |
+| model_tone_rejection | <= 5 (stretch) |  |  |  |  |  |  | not measured |
+| commutator_on_resistance | <= 3500 | Ohm | 858.6 | 2174 | 777.1 | 682.4 | 2174 at slow_cold | met, extracted core |
+| commutator_nonoverlap_min | >= 10 | ns | 22.73 | 46.77 | 13.63 | 13.72 | 13.63 at fast_hot | met, extracted core |
+| commutator_nonoverlap_max | <= 50 | ns | 22.74 | 46.79 | 13.64 | 13.74 | 46.79 at slow_cold | met, extracted core |
+| commutator_open_skew | <= 1 | ns | 0.0101 | 0.07077 | 0.1627 | 0.1074 | 0.1627 at fast_hot | met, extracted core |
+| commutator_plate_lead | >= 0.1 | ns | 0.2804 | 0.4171 | 0.2806 | 0.2628 | 0.2628 at fast_cold | met, extracted core |
+| ambient_mismatch | -0.25 to 0.25 | nA | -0.05458 / 0.1058 | -0.2528 / 0.1579 (-0.2993 / 0.2428) | -0.03734 / 0.07327 | -0.03866 / 0.01586 | -0.2528 at slow_cold (3sigma of 30 samples) | missed, extracted core |
+| swap_settling | <= 1 | mV | 0.02767 | 0.6972 | 0.01437 | 0.01167 | 0.6972 at slow_cold | met, extracted core |
 
 Not met or not built, as `signoff/pending` lists them: the noise row (an
-estimate about eight times over the limit), the real-number model, the
-sequencer's bench and flow, the power-gated sequencer domain, the layout, and
-three of the four planted faults. Only the bias start-up fault is planted so
-far, and the startup row catches it. The datasheet is `doc/datasheet.rst`,
-the design review table `doc/design_review.rst` and the design failures met so
-far `doc/design_notes.rst`.
+estimate seven to nine times over the limit), the ambient shift under
+mismatch at slow_cold (1.1% over its bar on the extracted core, 20% on the
+schematic), the real-number model, the sequencer's bench and flow, the
+power-gated sequencer domain, the sampling window of the plan, and the two
+planted faults that wait for the model and the sequencer bench. The bias
+start-up fault (caught by the startup row) and the capacitor block's layout
+fault (a missing via, caught by its LVS) are planted. The datasheet is
+`doc/datasheet.rst`, the design review table `doc/design_review.rst` and the
+design failures met so far `doc/design_notes.rst`.
+
+## Layout
+
+The four blocks of the core are drawn by short Magic scripts in `layout/`
+(`make layout`), each signed off alone by its own configuration before the
+channel (`signoff/piglux_capacitors.toml`, `piglux_commutator.toml`,
+`piglux_ota.toml`, `piglux_cmfb.toml`: DRC, LVS, extraction and one row on
+the block). Areas from those runs; the blocks are not yet placed together,
+so the wires between them are the channel's estimates.
+
+| block | area (um2) | plot |
+|---|---|---|
+| piglux_capacitors | 22,015 | `doc/layout_piglux_capacitors.png` |
+| piglux_ota | 21,908 | `doc/layout_piglux_ota.png` |
+| piglux_commutator | 6,198 | `doc/layout_piglux_commutator.png` |
+| piglux_cmfb | 5,974 | `doc/layout_piglux_cmfb.png` |
+
+The plots are written from the GDS by `piglux/layout_plot.py`.
 
 ## Tools
 
 The project needs the tools of the `chip` machine: ngspice 45 with XSPICE
-d_cosim, Verilator, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`,
-Python 3.11 with the packages of `requirements.txt`, and `signoff`, the
-project's sign-off command. signoff runs every bench at every corner and holds
+d_cosim, Verilator, Yosys with read_slang, Magic, the SKY130 kit under
+`$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, KLayout's
+Python module for the layout plots, and `signoff`, the project's sign-off
+command. signoff runs every bench at every corner and holds
 each figure to the specification's rows. Its last line is its verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
 item is on the list of open items, `signoff/pending`, which CI prints.
@@ -99,5 +128,12 @@ Run the tests (what CI runs):
 
     make check
 
-`make check` builds the sequencer from source, runs pytest, runs
-`signoff run signoff/piglux.toml` and prints `signoff/pending`.
+`make check` builds the sequencer, the layouts and the blocks' netlists from
+source, runs pytest, runs signoff on the four drawn blocks and then on the
+channel (`signoff run signoff/piglux.toml`), and prints `signoff/pending`.
+
+Outside CI:
+
+    make dark-full     # one 32-cycle dark frame at each corner, seeds 1 and 2
+    make crossings     # 25 nA frames at corners of the range the lock does not name
+    python -m piglux.table --values RUN/spec/values.csv --compare OTHER/spec/values.csv
