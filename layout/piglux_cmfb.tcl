@@ -232,13 +232,7 @@ set row_cells {
 # The row starts 0.2 um west of the axis, which keeps the ph2_buf output
 # riser clear of the xbot_cmc_n gate riser beside it.
 set cells_x -5.72
-set x $cells_x
-foreach {name type width} $row_cells {
-    cell $name sky130_fd_sc_hd__$type $x $cells_y
-    set origin($name) $x
-    set x [expr {$x + $width}]
-}
-set cells_end $x
+set cells_end [cell_row $row_cells $cells_x $cells_y]
 
 # cell pins: cell, pin x, net, via height above the cell's lower edge
 # Inputs drop to a via at 0.65 and outputs rise to one at 1.9.

@@ -131,13 +131,7 @@ set row {
     xdelay_b2 nand4_1 2.3
     xtap_2 tapvpwrvgnd_1 0.46
 }
-set x $cells_x
-foreach {name type width} $row {
-    cell $name sky130_fd_sc_hd__$type $x $vss_y
-    set origin($name) $x
-    set x [expr {$x + $width}]
-}
-set cells_end $x
+set cells_end [cell_row $row $cells_x $vss_y]
 
 # supplies
 wire vss_line m1 -2.0 [expr {$vss_y - 0.24}] $cells_x [expr {$vss_y + 0.24}]

@@ -97,6 +97,18 @@ proc cell {name type x y} {
     identify $name
 }
 
+# cell_row CELLS x y: standard cells side by side from x, CELLS a list of
+# name, type (without the library prefix) and width; sets ::origin(NAME) to
+# each cell's x and returns the row's east end
+proc cell_row {cells x y} {
+    foreach {name type width} $cells {
+        cell $name sky130_fd_sc_hd__$type $x $y
+        set ::origin($name) $x
+        set x [expr {$x + $width}]
+    }
+    return $x
+}
+
 # cell_pin NAME x PIN_Y VIA_Y TRACK_Y [WIDTH]: a standard-cell pin up to its metal3 track
 # Inputs drop to a via below the pin and outputs rise to one above it, so
 # that neighbouring metal1 stays apart.
