@@ -776,3 +776,51 @@ Ambient under mismatch missed at slow_cold
    edges with equal guards, takes the samples off the ramp's middle. It is
    the repair to try first (sampling_window in signoff/pending), and the
    row stays pending until it is tried.
+
+Rows between the schematic and the extracted core
+   The CI run (``.ci/run`` on a clean clone, extracted core) against the
+   same benches on the schematics (``signoff sim signoff/piglux.toml
+   <every bench> --schematic --corner tt,slow_cold,fast_hot,fast_cold``,
+   and the dark bench with ``--samples 30``), both with the 96 um nulling
+   resistors and the new CMFB references. Rows within 0.1% are left out.
+
+   - ota_stability: 73.74 to 75.94 deg on the schematic, 65.06 to 68.45
+     extracted, 8.7 to 8.8 deg less at every corner. The first stage's
+     extracted wiring with the nulling resistor (Integrating-loop margin,
+     above).
+   - cm_stability: 3.6 to 3.9 deg less extracted (74.51 at fast_cold
+     against 78.41). The extracted wiring at the outputs, on cmc and in
+     the CMFB's switches and plates; not split further.
+   - swap_settling at slow_cold: 0.355 mV on the schematic, 0.697 mV
+     extracted, against 1 mV. The slower settling that the smaller margin
+     leaves after the largest swap.
+   - commutator_nonoverlap_min and _max: 11 to 13% longer extracted (46.79
+     ns at slow_cold against 41.91, 13.63 at fast_hot against 12.04), from
+     the gate tracks' capacitance on the delay cells' outputs.
+     commutator_plate_lead doubles (0.26 to 0.42 ns against 0.14 to 0.17)
+     for the same reason, and commutator_open_skew moves by up to 0.16 ns
+     either way; all stay inside their rows.
+   - gain: 0.4% lower at fast_hot (0.8922 V against 0.8956) and 0.2% at
+     fast_cold (0.8994 against 0.9015), within 0.1% at tt and slow_cold.
+   - output_noise: 2 to 2.4% higher extracted, from the extracted
+     capacitance at the summing nodes and the first stage.
+   - dark_output and ambient_mismatch: the extracted sigma is smaller
+     (ambient_mismatch at slow_cold 0.068 nA against 0.090), because the
+     joined netlist's mult gives each device the mismatch of its N fingers
+     and the schematic's m does not (Long benches too slow, above).
+   - ambient_rejection: 0.009 to 0.094 nA extracted against 0.022 to 0.084
+     on the schematic; small figures that move with the commutator's
+     timing.
+
+   Run times, each bench at one corner as logged by those runs: frames 19
+   minutes extracted and 17 on the schematic, wake 2 to 3 minutes and sleep
+   6 minutes on both, one dark sample 68 s extracted in CI. The schematic
+   run of ambient_hi shared the machine with a CI run and took 47 minutes,
+   against 9 extracted in CI, so it gives no comparison. CI took 2444 s
+   (40.7 minutes) on the clean clone.
+
+   The schematic run above evaluates every row at all four corners, and
+   active_current there reads 14.07 uA at slow_cold and 23.34 uA at
+   fast_hot. The specification states the active current at 1.8 V, typical
+   corner and 27 C only (17.68 uA extracted), so the fast_hot figure is a
+   budget note, not a miss; its cause was not looked at.
