@@ -83,8 +83,9 @@ Characteristics
 
 Figures from ``signoff run signoff/piglux.toml`` on the extracted core, the
 run that CI makes, at tt, slow_cold, fast_hot and fast_cold. In parentheses
-is the same row on the schematics (SCHRUN) where the two differ by more than
-0.1%. The dark rows give the 3 sigma band of 30 fixed-seed mismatch samples.
+is the same row on the schematics (``signoff sim signoff/piglux.toml
+<every bench> --schematic``; its dark rows at slow_cold only) where the two
+differ by more than 0.1%. The dark rows give the 3 sigma band of 30 fixed-seed mismatch samples.
 The noise row is an estimate from .noise. The rows below the stretch rows
 are the project's own, from the plan's budgets. Written by ``python -m
 piglux.table --format rst``.
@@ -106,17 +107,17 @@ piglux.table --format rst``.
      - V
      - 0.7887
      - 0.6952
-     - 0.8922
-     - 0.8994
+     - 0.8922 (0.8956)
+     - 0.8994 (0.9015)
      - 0.6952 at slow_cold
      - met, extracted core
    * - ambient_rejection
      - <= 0.25
      - nA
-     - 0.0274
-     - 0.0942
-     - 0.009055
-     - 0.02812
+     - 0.0274 (0.03967)
+     - 0.0942 (0.08377)
+     - 0.009055 (0.02167)
+     - 0.02812 (0.03601)
      - 0.0942 at slow_cold
      - met, extracted core
    * - dark_output
@@ -131,16 +132,16 @@ piglux.table --format rst``.
    * - output_noise
      - <= 300
      - uV rms
-     - 2393
-     - 2178
-     - 2593
-     - 2246
+     - 2393 (2341)
+     - 2178 (2133)
+     - 2593 (2539)
+     - 2246 (2194)
      - 2593 at fast_hot
      - missed, extracted core
    * - active_current
      - <= 20
      - uA
-     - 17.68
+     - 17.68 (17.6)
      -
      -
      -
@@ -167,7 +168,7 @@ piglux.table --format rst``.
    * - function_typical
      - <= 15
      - % of 0.8 V
-     - 1.467
+     - 1.467 (1.45)
      -
      -
      -
@@ -176,37 +177,37 @@ piglux.table --format rst``.
    * - function
      - <= 15
      - % of 0.8 V
-     - 1.467
-     - 13.43
-     - 11.52
-     - 12.43
+     - 1.467 (1.45)
+     - 13.43 (13.46)
+     - 11.52 (11.95)
+     - 12.43 (12.69)
      - 13.43 at slow_cold
      - met, extracted core
    * - ota_stability
      - >= 60
      - deg
-     - 67.11
-     - 68.45
-     - 65.96
-     - 65.06
+     - 67.11 (75.77)
+     - 68.45 (75.94)
+     - 65.96 (74.76)
+     - 65.06 (73.74)
      - 65.06 at fast_cold
      - met, extracted core
    * - ota_reset_stability
      - >= 45
      - deg
-     - 104.7
-     - 102.1
-     - 125.2
-     - 111.1
+     - 104.7 (105.4)
+     - 102.1 (103.4)
+     - 125.2 (125.7)
+     - 111.1 (111.5)
      - 102.1 at slow_cold
      - met, extracted core
    * - cm_stability
      - >= 45
      - deg
-     - 79.88
-     - 84.2
-     - 77.14
-     - 74.51
+     - 79.88 (83.65)
+     - 84.2 (87.81)
+     - 77.14 (80.77)
+     - 74.51 (78.41)
      - 74.51 at fast_cold
      - met, extracted core
    * - bias_startup
@@ -275,10 +276,10 @@ piglux.table --format rst``.
    * - ambient_rejection_0u5
      - <= 0.25 (stretch)
      - nA
-     - 0.0299
-     - 0.1371
-     - 0.04106
-     - 0.05569
+     - 0.0299 (0.048)
+     - 0.1371 (0.1019)
+     - 0.04106 (0.04998)
+     - 0.05569 (0.07071)
      - 0.1371 at slow_cold
      - met, extracted core
    * - model_tone_rejection
@@ -302,37 +303,37 @@ piglux.table --format rst``.
    * - commutator_nonoverlap_min
      - >= 10
      - ns
-     - 22.73
-     - 46.77
-     - 13.63
-     - 13.72
+     - 22.73 (20.16)
+     - 46.77 (41.87)
+     - 13.63 (12.04)
+     - 13.72 (12.11)
      - 13.63 at fast_hot
      - met, extracted core
    * - commutator_nonoverlap_max
      - <= 50
      - ns
-     - 22.74
-     - 46.79
-     - 13.64
-     - 13.74
+     - 22.74 (20.18)
+     - 46.79 (41.91)
+     - 13.64 (12.06)
+     - 13.74 (12.12)
      - 46.79 at slow_cold
      - met, extracted core
    * - commutator_open_skew
      - <= 1
      - ns
-     - 0.0101
-     - 0.07077
-     - 0.1627
-     - 0.1074
+     - 0.0101 (0.08434)
+     - 0.07077 (0.2316)
+     - 0.1627 (0.09475)
+     - 0.1074 (0.1705)
      - 0.1627 at fast_hot
      - met, extracted core
    * - commutator_plate_lead
      - >= 0.1
      - ns
-     - 0.2804
-     - 0.4171
-     - 0.2806
-     - 0.2628
+     - 0.2804 (0.138)
+     - 0.4171 (0.17)
+     - 0.2806 (0.1561)
+     - 0.2628 (0.137)
      - 0.2628 at fast_cold
      - met, extracted core
    * - ambient_mismatch
@@ -347,10 +348,10 @@ piglux.table --format rst``.
    * - swap_settling
      - <= 1
      - mV
-     - 0.02767
-     - 0.6972
-     - 0.01437
-     - 0.01167
+     - 0.02767 (0.01427)
+     - 0.6972 (0.3554)
+     - 0.01437 (0.0155)
+     - 0.01167 (0.001662)
      - 0.6972 at slow_cold
      - met, extracted core
 

@@ -307,6 +307,18 @@ Corners the lock does not name
         - 0.6952
         - 16.87
 
+   The same frames with the whole core extracted (``signoff sim
+   studies/piglux_crossings.toml frame_25n --corner ...`` at the six extra
+   corners; the named four are the CI run's frames) read 0.7887, 0.6952,
+   0.8922 and 0.8994 V at tt, slow_cold, fast_hot and fast_cold, and
+   0.7009 (slow_hot_high), 0.6968 (slow_hot_low_supply), 0.8939
+   (fast_cold_low_supply), 0.8864 (fast_hot_low_supply), 0.8999
+   (typical_cold_low_cap) and 0.6953 V (typical_hot_high_cap), with active
+   currents of 18.92, 17.47, 17.57, 21.72, 19.82 and 16.95 uA at those six.
+   The extremes stay where they were: 0.6952 V at slow_cold and 0.6953 at
+   typical_hot_high_cap (1.9% of 0.8 V inside the row), 0.8999 V at
+   typical_cold_low_cap (2.5% inside).
+
    The gain's extremes follow the capacitor corner, and within it the
    supply and temperature move the output by under 1.5%. The lowest output
    is at the typical process with high capacitance, 1.62 V and 70 C
@@ -824,3 +836,70 @@ Rows between the schematic and the extracted core
    fast_hot. The specification states the active current at 1.8 V, typical
    corner and 27 C only (17.68 uA extracted), so the fast_hot figure is a
    budget note, not a miss; its cause was not looked at.
+
+Full dark frames against the scaled four-cycle ones (R17)
+   ``make dark-full`` ran one 32-cycle dark frame at each corner at seeds 1
+   and 2 on the extracted core, beside the CI run's four-cycle dark frames
+   at the same seeds scaled by 8. The out_mv figures of a seed agree
+   within 0.25 mV at every corner, which suggests that a seed draws the same
+   mismatch in both decks; that was not checked device by device.
+
+   .. list-table:: Dark output (mV) and ambient shift under mismatch (nA), 32 cycles against 4 cycles times 8
+      :header-rows: 1
+
+      * - corner, seed
+        - out_mv, 32 cycles
+        - out_mv, scaled
+        - ambient shift, 32 cycles
+        - ambient shift, scaled
+      * - tt, 1
+        - 1.407
+        - 1.495
+        - 0.0196
+        - 0.0202
+      * - tt, 2
+        - 0.078
+        - 0.233
+        - 0.0143
+        - 0.0222
+      * - slow_cold, 1
+        - 0.875
+        - 1.121
+        - 0.0247
+        - -0.0208
+      * - slow_cold, 2
+        - 0.183
+        - 0.016
+        - 0.0055
+        - -0.0291
+      * - fast_hot, 1
+        - 1.470
+        - 1.463
+        - 0.0304
+        - 0.0228
+      * - fast_hot, 2
+        - -0.004
+        - 0.001
+        - 0.0308
+        - 0.0228
+      * - fast_cold, 1
+        - 1.658
+        - 1.642
+        - 0.0114
+        - 0.0029
+      * - fast_cold, 2
+        - 0.039
+        - 0.055
+        - 0.0055
+        - -0.0039
+
+   The dark output grows with the frame as the scaling assumes, to within
+   0.25 mV, so the leakage into the floating summing nodes does not bend
+   over 320 us. The
+   ambient shift does not scale: at slow_cold both seeds read about
+   +0.005 to +0.025 nA in full frames against -0.021 and -0.029 nA scaled.
+   Scaling by 8 multiplies what each frame adds once, at its two samples,
+   as well as what each cycle adds, and the samples' part is the one the
+   ambient_mismatch analysis points to. With two seeds this is an
+   indication, not a figure for the 3 sigma row, which stays on the
+   four-cycle frames that the lock's plan names.

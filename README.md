@@ -34,33 +34,37 @@ between frames.
 
 ## Results
 
-Every figure below is from `signoff run signoff/piglux.toml`, the run that
-CI makes (X), on the drawn core: the OTA, the CMFB, the commutator and
-the capacitors simulated as extracted from their layouts (capacitance only,
-each device's fingers joined again by `make extracted`) and the bias as a
-schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C,
-high R and C), fast_hot (ff, 1.98 V, 70 C, low R and C) and fast_cold (ff,
-1.98 V, 0 C, low R and C). In parentheses beside a figure is the same row on
-the schematics (Y) wherever the two differ by more than 0.1%. The dark
-rows are the 3 sigma band of 30 fixed-seed mismatch samples at each corner.
-The noise figure is an estimate from .noise (the datasheet gives its
-kernel). The rows below the stretch rows are the project's own, taken from
-the plan's budgets; the table is written by `python -m piglux.table`.
+Every figure below is from `signoff run signoff/piglux.toml`, the run that CI
+makes (`.ci/run` on a clean clone, 40.7 minutes on 8 cores), on the drawn
+core: the OTA, the CMFB, the commutator and the capacitors simulated as
+extracted from their layouts (capacitance only, each device's fingers joined
+again by `make extracted`) and the bias as a schematic. The corners are tt
+(1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C), fast_hot (ff, 1.98
+V, 70 C, low R and C) and fast_cold (ff, 1.98 V, 0 C, low R and C). In
+parentheses beside a figure is the same row on the schematics (`signoff sim
+signoff/piglux.toml <every bench> --schematic` at the four corners, the dark
+bench with `--samples 30` at slow_cold only: a rebuild of the sequencer during
+the schematic dark run at the other corners cost it 8 of its 90 samples, so it
+gave no rows) wherever the two differ by more than 0.1%. The dark rows are the
+3 sigma band of 30 fixed-seed mismatch samples at each corner. The noise
+figure is an estimate from .noise (the datasheet gives its kernel). The rows
+below the stretch rows are the project's own, taken from the plan's budgets;
+the table is written by `python -m piglux.table`.
 
 | row | limit | unit | tt | slow_cold | fast_hot | fast_cold | worst | status |
 |---|---|---|---|---|---|---|---|---|
-| gain | 0.68 to 0.92 | V | 0.7887 | 0.6952 | 0.8922 | 0.8994 | 0.6952 at slow_cold | met, extracted core |
-| ambient_rejection | <= 0.25 | nA | 0.0274 | 0.0942 | 0.009055 | 0.02812 | 0.0942 at slow_cold | met, extracted core |
+| gain | 0.68 to 0.92 | V | 0.7887 | 0.6952 | 0.8922 (0.8956) | 0.8994 (0.9015) | 0.6952 at slow_cold | met, extracted core |
+| ambient_rejection | <= 0.25 | nA | 0.0274 (0.03967) | 0.0942 (0.08377) | 0.009055 (0.02167) | 0.02812 (0.03601) | 0.0942 at slow_cold | met, extracted core |
 | dark_output | -16 to 16 | mV | -3.779 / 4.042 | -2.89 / 3.29 (-3.145 / 3.215) | -4.623 / 4.601 | -4.783 / 4.863 | 4.863 at fast_cold (3sigma of 30 samples) | met, extracted core |
-| output_noise | <= 300 | uV rms | 2393 | 2178 | 2593 | 2246 | 2593 at fast_hot | missed, extracted core |
-| active_current | <= 20 | uA | 17.68 |  |  |  | 17.68 at tt | met, extracted core |
+| output_noise | <= 300 | uV rms | 2393 (2341) | 2178 (2133) | 2593 (2539) | 2246 (2194) | 2593 at fast_hot | missed, extracted core |
+| active_current | <= 20 | uA | 17.68 (17.6) |  |  |  | 17.68 at tt | met, extracted core |
 | powerdown_current | <= 100 | nA | 29.35 | 23.27 | 58.76 | 42.53 | 58.76 at fast_hot | met, extracted core |
 | wake_up | <= 50 | us | 41.35 | 41.35 | 41.35 | 41.35 | 41.35 at tt | met, extracted core |
-| function_typical | <= 15 | % of 0.8 V | 1.467 |  |  |  | 1.467 at tt | met, extracted core |
-| function | <= 15 | % of 0.8 V | 1.467 | 13.43 | 11.52 | 12.43 | 13.43 at slow_cold | met, extracted core |
-| ota_stability | >= 60 | deg | 67.11 | 68.45 | 65.96 | 65.06 | 65.06 at fast_cold | met, extracted core |
-| ota_reset_stability | >= 45 | deg | 104.7 | 102.1 | 125.2 | 111.1 | 102.1 at slow_cold | met, extracted core |
-| cm_stability | >= 45 | deg | 79.88 | 84.2 | 77.14 | 74.51 | 74.51 at fast_cold | met, extracted core |
+| function_typical | <= 15 | % of 0.8 V | 1.467 (1.45) |  |  |  | 1.467 at tt | met, extracted core |
+| function | <= 15 | % of 0.8 V | 1.467 (1.45) | 13.43 (13.46) | 11.52 (11.95) | 12.43 (12.69) | 13.43 at slow_cold | met, extracted core |
+| ota_stability | >= 60 | deg | 67.11 (75.77) | 68.45 (75.94) | 65.96 (74.76) | 65.06 (73.74) | 65.06 at fast_cold | met, extracted core |
+| ota_reset_stability | >= 45 | deg | 104.7 (105.4) | 102.1 (103.4) | 125.2 (125.7) | 111.1 (111.5) | 102.1 at slow_cold | met, extracted core |
+| cm_stability | >= 45 | deg | 79.88 (83.65) | 84.2 (87.81) | 77.14 (80.77) | 74.51 (78.41) | 74.51 at fast_cold | met, extracted core |
 | bias_startup | >= 100 | nA | 247.7 | 197.2 | 326.2 | 272.7 | 197.2 at slow_cold | met, extracted core |
 | model_agreement | -3 to 3 |  |  |  |  |  |  | not measured |
 | sequencer_bench | <= 0 |  |  |  |  |  |  | not measured |
@@ -68,15 +72,15 @@ the plan's budgets; the table is written by `python -m piglux.table`.
 | sequencer_setup_slack | >= 0 |  |  |  |  |  |  | not measured |
 | sequencer_hold_slack | >= 0 |  |  |  |  |  |  | not measured |
 | sequencer_routing | <= 0 |  |  |  |  |  |  | not measured |
-| ambient_rejection_0u5 | <= 0.25 (stretch) | nA | 0.0299 | 0.1371 | 0.04106 | 0.05569 | 0.1371 at slow_cold | met, extracted core |
+| ambient_rejection_0u5 | <= 0.25 (stretch) | nA | 0.0299 (0.048) | 0.1371 (0.1019) | 0.04106 (0.04998) | 0.05569 (0.07071) | 0.1371 at slow_cold | met, extracted core |
 | model_tone_rejection | <= 5 (stretch) |  |  |  |  |  |  | not measured |
 | commutator_on_resistance | <= 3500 | Ohm | 858.6 | 2174 | 777.1 | 682.4 | 2174 at slow_cold | met, extracted core |
-| commutator_nonoverlap_min | >= 10 | ns | 22.73 | 46.77 | 13.63 | 13.72 | 13.63 at fast_hot | met, extracted core |
-| commutator_nonoverlap_max | <= 50 | ns | 22.74 | 46.79 | 13.64 | 13.74 | 46.79 at slow_cold | met, extracted core |
-| commutator_open_skew | <= 1 | ns | 0.0101 | 0.07077 | 0.1627 | 0.1074 | 0.1627 at fast_hot | met, extracted core |
-| commutator_plate_lead | >= 0.1 | ns | 0.2804 | 0.4171 | 0.2806 | 0.2628 | 0.2628 at fast_cold | met, extracted core |
+| commutator_nonoverlap_min | >= 10 | ns | 22.73 (20.16) | 46.77 (41.87) | 13.63 (12.04) | 13.72 (12.11) | 13.63 at fast_hot | met, extracted core |
+| commutator_nonoverlap_max | <= 50 | ns | 22.74 (20.18) | 46.79 (41.91) | 13.64 (12.06) | 13.74 (12.12) | 46.79 at slow_cold | met, extracted core |
+| commutator_open_skew | <= 1 | ns | 0.0101 (0.08434) | 0.07077 (0.2316) | 0.1627 (0.09475) | 0.1074 (0.1705) | 0.1627 at fast_hot | met, extracted core |
+| commutator_plate_lead | >= 0.1 | ns | 0.2804 (0.138) | 0.4171 (0.17) | 0.2806 (0.1561) | 0.2628 (0.137) | 0.2628 at fast_cold | met, extracted core |
 | ambient_mismatch | -0.25 to 0.25 | nA | -0.05458 / 0.1058 | -0.2528 / 0.1579 (-0.2993 / 0.2428) | -0.03734 / 0.07327 | -0.03866 / 0.01586 | -0.2528 at slow_cold (3sigma of 30 samples) | missed, extracted core |
-| swap_settling | <= 1 | mV | 0.02767 | 0.6972 | 0.01437 | 0.01167 | 0.6972 at slow_cold | met, extracted core |
+| swap_settling | <= 1 | mV | 0.02767 (0.01427) | 0.6972 (0.3554) | 0.01437 (0.0155) | 0.01167 (0.001662) | 0.6972 at slow_cold | met, extracted core |
 
 Not met or not built, as `signoff/pending` lists them: the noise row (an
 estimate seven to nine times over the limit), the ambient shift under
