@@ -11,8 +11,8 @@ Opening skew from the input threshold
    With a kit ``inv_1`` at the swap input the two swap directions opened
    0.60 ns apart at tt. The kit inverter switches near 0.43 vdd because of its
    high-threshold PMOS, so a 5 ns swap edge crosses it early when rising and
-   late when falling, and no kit gate tracks vdd/2 over the corners. We built
-   the first inverter from standard-threshold devices, which brought the skew
+   late when falling, and no kit gate tracks vdd/2 over the corners. Building
+   the first inverter from standard-threshold devices brought the skew
    to 0.09 ns at tt and 0.23 ns at slow_cold.
 
 Leakage of that inverter
@@ -119,7 +119,7 @@ Gain breakdown
 
 The first channel read 1.1% (fast_hot) and 2.1% (fast_cold) above a lossless
 integrator on the corner's capacitance, 4.0% below at slow_cold and 0.35%
-below at tt, while four-cycle frames read 3.5% below. We broke the gain down
+below at tt, while four-cycle frames read 3.5% below. The gain was broken down
 with ``python -m piglux.breakdown``, which writes single 25 nA frames of 4, 8,
 16 and 32 cycles, the same frames with 20 and 5 MOhm across the outputs to
 lower the OTA's gain, and a deck of eight bare unit cells for the corner's
