@@ -196,8 +196,10 @@ with its figures in ``doc/design_notes.rst``).
        floating summing nodes grows linearly over a 320 us frame.
      - low
      - 32-cycle dark frames at each corner at fixed seeds, outside CI.
-     - ``make dark-full`` (``signoff/piglux_full.toml``, stretch rows only);
-       figures in ``doc/design_notes.rst``.
+     - ``make dark-full`` (``studies/piglux_full.toml``, stretch rows only),
+       run on the extracted core: the dark output agrees with the scaled
+       figure within 0.25 mV, the ambient shift does not scale (design
+       notes, Full dark frames).
      - by hand
    * - R18
      - At ff, 1.98 V, 0 C with low capacitance the 25 nA frame gave
