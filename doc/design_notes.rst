@@ -166,7 +166,8 @@ Output-dependent charge from the bottom-plate gates
    round: each set's bottom-plate gates now follow its top-plate gates by
    three inverter delays (``xbottom_*`` in the commutator), and the release
    delay starts from the bottom-plate gates, which open last. A project row,
-   commutator_plate_lead, holds the lead at 0.1 ns or more at every corner.
+   commutator_plate_lead, holds the top-plate gates 0.1 ns or more ahead at
+   every corner.
    The frame errors with the fix no longer depend on the frame length:
 
 .. list-table::
@@ -781,20 +782,21 @@ Ambient under mismatch missed at slow_cold
      ramp enter the row.
    - Edits to one sample's netlist (decoupling on vocm and vref, shorter
      vocm diodes) changed that sample's supply current from 11.29 to about
-     10.8 uA, so they changed its random draws and cannot be read as the
-     same sample; only whole 30-sample runs compare designs.
+     10.8 uA, which says that they changed its random draws, so they
+     cannot be read as the same sample; only whole 30-sample runs compare
+     designs.
 
-   The plan's sampling window, which puts both samples on commutation
-   edges with equal guards, takes the samples off the ramp's middle. It is
-   the repair to try first (sampling_window in signoff/pending), and the
-   row stays pending until it is tried.
+   The plan's sampling window puts both samples on commutation edges with
+   equal guards; whether that removes the shift is not known until it is
+   built. It is the repair to try first (sampling_window in
+   signoff/pending), and the row stays pending until it is tried.
 
 Rows between the schematic and the extracted core
    The CI run (``.ci/run`` on a clean clone, extracted core) against the
    same benches on the schematics (``signoff sim signoff/piglux.toml
    <every bench> --schematic --corner tt,slow_cold,fast_hot,fast_cold``,
-   and the dark bench with ``--samples 30``), both with the 96 um nulling
-   resistors and the new CMFB references. Rows within 0.1% are left out.
+   and the dark bench with ``--samples 30`` at slow_cold), both with the
+   96 um nulling resistors and the new CMFB references. Rows within 0.1% are left out.
 
    - ota_stability: 73.74 to 75.94 deg on the schematic, 65.06 to 68.45
      extracted, 8.7 to 8.8 deg less at every corner. The first stage's
