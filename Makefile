@@ -140,14 +140,17 @@ $(SEQ)/sequencer_gates.spice: $(RTL) Makefile
 
 # Sequencer through the stock OpenROAD flow
 # flow/run.sh routes it from scratch into build/flow and writes the routed
-# netlist (sequencer_routed.v), its SPICE with wire capacitance for the sleep
-# bench (sequencer_routed.spice), an equivalence proof against the synthesised
-# netlist and the seq_flow figures.
+# netlist (sequencer_routed.v) and its SPICE with wire capacitance for the
+# sleep bench (sequencer_routed.spice). This is the only run of the flow: the
+# seq_flow bench reads it for the figures, the equivalence proof and the LVS,
+# and seq_bench and the sleep bench simulate its netlists. The LVS scripts in
+# flow/ belong to the bench, so a change to them does not route again.
 FLOW_OUT := build/flow
+FLOW_FILES := $(filter-out flow/lvs_%,$(wildcard flow/*))
 
 flow: $(FLOW_OUT)/sequencer_routed.spice
 
-$(FLOW_OUT)/sequencer_routed.spice: $(RTL) $(wildcard flow/*) piglux/seq_flow.py $(VENV)/.installed
+$(FLOW_OUT)/sequencer_routed.spice: $(RTL) $(FLOW_FILES) piglux/seq_flow.py $(VENV)/.installed
 	PYTHON=$(PYTHON) flow/run.sh $(FLOW_OUT)
 
 clean:

@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from .seq_flow import hash_line
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # Gate netlist under test. The Yosys netlist of `make seq-gates` carries the
@@ -235,6 +237,7 @@ def main(argv=None):
             if not path.is_file():
                 raise BenchError(f"{path} not found")
         netlist_text = netlist.read_text()
+        print(hash_line(netlist))
 
         # state flops of the netlist
         try:

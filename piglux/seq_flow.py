@@ -1,13 +1,16 @@
-"""Routed sequencer from the stock OpenROAD flow: figures, clock check, SPICE and equivalence."""
+"""Routed sequencer from the stock OpenROAD flow: figures, clock check, SPICE, equivalence and LVS."""
 
 import argparse
+import hashlib
 import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +18,8 @@ CORNERS = ("slow", "fast")
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK", "HI", "LO", "COUT", "SUM"}
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
+FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations", "cell_area_um2")
+FLOW_SCRIPTS = Path(__file__).resolve().parent.parent / "flow"
 
 # Yosys reads no function for the clock-gate cell from Liberty, so both
 # netlists get this model of it.
@@ -80,10 +85,15 @@ def read_route_violations(text):
 
 def flow_paths(out):
     base = ("sky130hd", "sequencer", "base")
+    results = Path(out, "results", *base)
     return {
-        "results": Path(out, "results", *base),
+        "results": results,
         "report": Path(out, "reports", *base, "seq_flow.rpt"),
         "route": Path(out, "logs", *base, "5_2_route.json"),
+        "routed": Path(out, "sequencer_routed.v"),
+        "synthesised": results / "1_2_yosys.v",
+        "odb": results / "6_final.odb",
+        "gds": results / "6_final.gds",
     }
 
 
@@ -92,6 +102,11 @@ def figures(out):
     found = read_figures(paths["report"].read_text())
     found["route_violations"] = read_route_violations(paths["route"].read_text())
     return found
+
+
+def hash_line(path):
+    """The line by which a bench names the netlist file that it read."""
+    return f"routed netlist sha256 {hashlib.sha256(Path(path).read_bytes()).hexdigest()}"
 
 
 # netlist
@@ -402,19 +417,202 @@ def equivalence(gold, gate, liberty, work):
     raise FlowError(f"dprove decided nothing, see {work / 'dprove.log'}")
 
 
+# LVS
+
+LVS_MATCH = re.compile(r"Circuits match (uniquely|with \d+ symmetr(y|ies))\.")
+LVS_MISMATCH = {"Circuits match uniquely with port errors.", "Netlists do not match.",
+                "Top level cell failed pin matching.", "Subcell(s) failed matching."}
+LVS_PROPERTY_ERRORS = {"Property errors were found.", "The following cells had property errors:"}
+NO_PIN = "(no matching pin)"
+PHYSICAL_CELL = re.compile(r"sky130_fd_sc_hd__(fill|tapvpwrvgnd|decap)_\d+")
+TOOL_TIMEOUT = 600
+
+
+def read_lvs_verdict(report):
+    """netgen's final result as (circuits match, its first line)."""
+    _, found, tail = report.rpartition("Final result:")
+    lines = [line.strip() for line in tail.splitlines() if line.strip() not in ("", ".")]
+    if not found or not lines:
+        raise FlowError("netgen report has no final result")
+    verdict, rest = lines[0], lines[1:]
+    if LVS_MATCH.fullmatch(verdict):
+        if not rest:
+            return True, verdict
+        if rest[0] in LVS_PROPERTY_ERRORS:
+            return False, verdict
+    elif verdict in LVS_MISMATCH:
+        return False, verdict
+    raise FlowError(f"netgen final result not understood: {' '.join(lines)!r}")
+
+
+def _count(value):
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise FlowError(f"netgen summary gives {value!r} for a count")
+    return value
+
+
+def count_lvs_errors(summary, top):
+    """Discrepancies that netgen's JSON summary lists.
+
+    netgen flattens a cell that fails and compares again, so only the last
+    comparison of the top cell is counted: the differences in device and net
+    counts, the groups of unmatched nets and devices, and the unmatched pins.
+    Property errors are counted in every comparison.
+    """
+    try:
+        comparisons = json.loads(summary)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"netgen summary is not JSON: {error}") from None
+    try:
+        tops = [comparison for comparison in comparisons
+                if isinstance(comparison, dict) and comparison.get("name") == [top, top]]
+        if not tops:
+            raise FlowError(f"netgen summary has no comparison of {top}")
+        last = tops[-1]
+        first, second = ({name: _count(count) for name, count in side} for side in last["devices"])
+        devices = sum(abs(first.get(name, 0) - second.get(name, 0)) for name in first.keys() | second.keys())
+        first_nets, second_nets = last["nets"]
+        nets = abs(_count(first_nets) - _count(second_nets))
+        groups = len(last.get("badnets", [])) + len(last.get("badelements", []))
+        left, right = last.get("pins", [[], []])
+        pins = sum(NO_PIN in pair for pair in zip(left, right)) + abs(len(left) - len(right))
+        properties = sum(len(comparison.get("properties", [])) for comparison in comparisons
+                         if isinstance(comparison, dict))
+    except (KeyError, IndexError, TypeError, ValueError, AttributeError) as error:
+        raise FlowError(f"netgen summary not understood ({type(error).__name__}: {error})") from None
+    return devices + nets + groups + pins + properties
+
+
+def read_lvs(report, summary, top):
+    """LVS errors and netgen's verdict; a mismatch never counts as no error."""
+    matched, verdict = read_lvs_verdict(report)
+    errors = count_lvs_errors(summary, top)
+    return (errors if matched else max(errors, 1)), verdict
+
+
+def signal_connections(netlist):
+    return {(instance.cell, instance.name,
+             tuple(sorted((pin, net) for pin, net in instance.pins.items() if pin not in SUPPLIES)))
+            for instance in netlist.instances if not PHYSICAL_CELL.fullmatch(instance.cell)}
+
+
+def check_powered(routed, powered):
+    """Raise unless the powered netlist is the routed one with supplies, tap and fill cells added."""
+    if not set(routed.ports) <= set(powered.ports):
+        raise FlowError("the powered netlist lacks ports of the routed one")
+    differing = sorted({name for _, name, _ in signal_connections(routed) ^ signal_connections(powered)})
+    if differing:
+        raise FlowError(f"the powered netlist differs from the routed one at {', '.join(differing[:5])}")
+
+
+def _tool(command, log, work, environment):
+    if shutil.which(command[0]) is None:
+        raise FlowError(f"{command[0]} not found")
+    done = subprocess.run(command, cwd=work, env=environment, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=TOOL_TIMEOUT)
+    (work / log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise FlowError(f"{command[0]} exited with {done.returncode}, see {work / log}")
+
+
+def lvs(paths, work, top="sequencer"):
+    """Magic's extraction of the routed GDS against the flow's netlist in netgen: (errors, verdict)."""
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"], "sky130A")
+    magicrc = kit / "libs.tech" / "magic" / "sky130A.magicrc"
+    cells = kit / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    setup = kit / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    for path in (magicrc, cells, setup):
+        if not path.is_file():
+            raise FlowError(f"{path} not found")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    for name in ("powered.v", "extracted.spice", "lvs.out", "lvs.json"):
+        (work / name).unlink(missing_ok=True)
+    environment = dict(os.environ, LVS_ODB=str(paths["odb"].resolve()), LVS_GDS=str(paths["gds"].resolve()),
+                       LVS_TOP=top, LVS_CELLS=str(cells), LVS_SETUP=str(setup))
+
+    # Supplies are compared on both sides, so that a cell cut off from a rail
+    # in the GDS is an error too. The flow's final Verilog has none, so
+    # OpenROAD writes it again from 6_final.odb with its supply pins, and that
+    # copy must hold the cells and nets of the routed netlist the benches read.
+    _tool(["openroad", "-exit", "-no_init", str(FLOW_SCRIPTS / "lvs_netlist.tcl")], "netlist.log", work, environment)
+    check_powered(parse_netlist(paths["routed"].read_text()), parse_netlist((work / "powered.v").read_text()))
+
+    # extraction
+    _tool(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(FLOW_SCRIPTS / "lvs_extract.tcl")],
+          "extract.log", work, environment)
+    extracted = work / "extracted.spice"
+    if not extracted.is_file() or not re.search(rf"^\.subckt {re.escape(top)}\s", extracted.read_text(), re.M):
+        raise FlowError(f"Magic extracted no {top}, see {work / 'extract.log'}")
+
+    # comparison
+    _tool(["netgen", "-batch", "source", str(FLOW_SCRIPTS / "lvs_compare.tcl")], "compare.log", work, environment)
+    for name in ("lvs.out", "lvs.json"):
+        if not (work / name).is_file():
+            raise FlowError(f"netgen wrote no {name}, see {work / 'compare.log'}")
+    return read_lvs((work / "lvs.out").read_text(), (work / "lvs.json").read_text(), top)
+
+
+# bench
+
+def _clock_line(netlist, clock="clk"):
+    gate, gated, sinks = clock_path(netlist, clock)
+    loads = ", ".join(f"{instance.name}/{pin}" for instance, pin in sinks)
+    return f"clock: {clock} -> {gate.name} ({gate.cell}) -> {gated} -> {loads}"
+
+
+def bench(out, work):
+    """Checks and figures of a finished flow run."""
+    begun = time.monotonic()
+    if not Path(out).is_dir():
+        raise FlowError(f"{out} not found, make flow routes the sequencer into it")
+    paths = flow_paths(out)
+    missing = [str(path) for key, path in paths.items() if key != "results" and not path.is_file()]
+    if missing:
+        raise FlowError(f"the flow run lacks {', '.join(missing)}")
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set")
+    liberty = Path(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
+                   "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    work = Path(work)
+    print(hash_line(paths["routed"]))
+
+    # clock, logic and layout
+    print(_clock_line(parse_netlist(paths["routed"].read_text())))
+    if not equivalence(paths["synthesised"], paths["routed"], liberty, work / "equivalence"):
+        raise FlowError(f"{paths['routed']} is not equivalent to {paths['synthesised']}")
+    print(f"equivalence: {paths['routed']} equals {paths['synthesised']} (dprove)")
+    errors, verdict = lvs(paths, work / "lvs")
+    print(f"lvs: {verdict} ({work / 'lvs' / 'lvs.out'})")
+
+    # figures
+    found = figures(out)
+    found["lvs_errors"] = errors
+    for name in FIGURES + ("lvs_errors",):
+        print(f"{name} = {found[name]:g}")
+    print(f"run time {time.monotonic() - begun:.1f} s")
+
+
 # commands
 
 def _figures(args):
     found = figures(args.out)
-    for name in ("setup_slack_ns", "hold_slack_ns", "route_violations", "cell_area_um2"):
+    for name in FIGURES:
         print(f"{name} = {found[name]:g}")
 
 
 def _clock(args):
-    netlist = parse_netlist(Path(args.netlist).read_text())
-    gate, gated, sinks = clock_path(netlist, args.clock)
-    loads = ", ".join(f"{instance.name}/{pin}" for instance, pin in sinks)
-    print(f"clock: {args.clock} -> {gate.name} ({gate.cell}) -> {gated} -> {loads}")
+    print(_clock_line(parse_netlist(Path(args.netlist).read_text()), args.clock))
+
+
+def _hash(args):
+    print(hash_line(args.netlist))
+
+
+def _bench(args):
+    bench(args.out, args.work or os.environ.get("SIGNOFF_DIR") or "build/seq_flow")
 
 
 def _spice(args):
@@ -436,6 +634,13 @@ def _equivalence(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("bench", help="check a finished flow run and print its figures")
+    command.add_argument("out", help="WORK_HOME of the flow run")
+    command.add_argument("--work", help="folder for the checks, $SIGNOFF_DIR by default")
+    command.set_defaults(run=_bench)
+    command = commands.add_parser("hash", help="print the hash line of a netlist")
+    command.add_argument("netlist")
+    command.set_defaults(run=_hash)
     command = commands.add_parser("figures", help="print the flow's figures")
     command.add_argument("out", help="WORK_HOME of the flow run")
     command.set_defaults(run=_figures)

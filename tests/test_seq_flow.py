@@ -199,3 +199,111 @@ def test_changed_gate_is_caught(liberty, tmp_path):
     assert not seq_flow.equivalence(CASES / "seq_flow_gold.v", CASES / "seq_flow_wrong.v", liberty, tmp_path)
     assert seq_flow.main(["equivalence", str(CASES / "seq_flow_gold.v"), str(CASES / "seq_flow_wrong.v"),
                           "--liberty", str(liberty), "--work", str(tmp_path / "command")]) == 1
+
+
+# LVS verdict
+
+LVS_MATCH = (CASES / "lvs_match.out").read_text()
+LVS_MISMATCH = (CASES / "lvs_mismatch.out").read_text()
+SUMMARY_MATCH = (CASES / "lvs_match.json").read_text()
+SUMMARY_MISMATCH = (CASES / "lvs_mismatch.json").read_text()
+
+
+def test_lvs_match_counts_no_error():
+    assert seq_flow.read_lvs(LVS_MATCH, SUMMARY_MATCH, "tiny") == (0, "Circuits match uniquely.")
+
+
+def test_lvs_mismatch_is_counted():
+    # one device, one net, one group each of unmatched nets and devices, one pin
+    assert seq_flow.read_lvs(LVS_MISMATCH, SUMMARY_MISMATCH, "tiny") == (5, "Top level cell failed pin matching.")
+
+
+def test_lvs_mismatch_never_counts_zero():
+    assert seq_flow.read_lvs(LVS_MISMATCH, SUMMARY_MATCH, "tiny")[0] == 1
+
+
+def test_lvs_symmetries_are_a_match():
+    report = LVS_MATCH.replace("Circuits match uniquely.", "Circuits match with 2 symmetries.")
+    assert seq_flow.read_lvs_verdict(report) == (True, "Circuits match with 2 symmetries.")
+
+
+def test_lvs_property_errors_fail():
+    report = LVS_MATCH.replace("Circuits match uniquely.\n", "Circuits match uniquely.\nProperty errors were found.\n")
+    assert seq_flow.read_lvs(report, SUMMARY_MATCH, "tiny")[0] == 1
+
+
+@pytest.mark.parametrize("report", [
+    LVS_MATCH[:LVS_MATCH.index("Final result")],
+    LVS_MATCH[:LVS_MATCH.index("Final result") + len("Final result: Circuits ma")],
+    LVS_MATCH.replace("Circuits match uniquely.\n.", "\n."),
+    LVS_MATCH.replace("Circuits match uniquely.", "Circuits are the same."),
+    LVS_MATCH.replace("Circuits match uniquely.\n",
+                      "Circuits match uniquely.\nThe following subcells failed to match:\n"),
+    "",
+])
+def test_garbled_lvs_report_fails(report):
+    with pytest.raises(FlowError):
+        seq_flow.read_lvs(report, SUMMARY_MATCH, "tiny")
+
+
+def top_changed(key, value):
+    comparisons = json.loads(SUMMARY_MATCH)
+    comparisons[-1][key] = value
+    return json.dumps(comparisons)
+
+
+@pytest.mark.parametrize("summary, top", [
+    (SUMMARY_MATCH[:len(SUMMARY_MATCH) // 2], "tiny"),
+    (SUMMARY_MATCH, "other"),
+    ("{}", "tiny"),
+    (top_changed("nets", [6]), "tiny"),
+    (top_changed("nets", [6, "6"]), "tiny"),
+    (top_changed("devices", [[["sky130_fd_sc_hd__inv_1", 1]]]), "tiny"),
+    (top_changed("devices", [[["sky130_fd_sc_hd__inv_1", 1]], [["sky130_fd_sc_hd__inv_1", -1]]]), "tiny"),
+])
+def test_garbled_lvs_summary_fails(summary, top):
+    with pytest.raises(FlowError):
+        seq_flow.read_lvs(LVS_MATCH, summary, top)
+
+
+# powered netlist
+
+def powered(text):
+    text = text.replace("module tiny (clk, pd, d, q);",
+                        "module tiny (clk, pd, d, q, VDD, VSS);\n  inout VDD;\n  inout VSS;")
+    text = text.replace(" (.", " (.VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD), .")
+    return text.replace("endmodule", "  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 (.VGND(VSS), .VPWR(VDD));\nendmodule")
+
+
+def test_powered_netlist_of_the_routed_one_passes():
+    text = (CASES / "seq_flow_gold.v").read_text()
+    seq_flow.check_powered(seq_flow.parse_netlist(text), seq_flow.parse_netlist(powered(text)))
+
+
+def test_powered_netlist_with_another_connection_fails():
+    text = (CASES / "seq_flow_gold.v").read_text()
+    changed = powered(text).replace(".D(next)", ".D(q)")
+    with pytest.raises(FlowError, match="state"):
+        seq_flow.check_powered(seq_flow.parse_netlist(text), seq_flow.parse_netlist(changed))
+
+
+# hash line and bench inputs
+
+def test_hash_line_known_answer(tmp_path, capsys):
+    netlist = tmp_path / "routed.v"
+    netlist.write_bytes(b"abc")
+    line = "routed netlist sha256 ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
+    assert seq_flow.hash_line(netlist) == line
+    assert seq_flow.main(["hash", str(netlist)]) == 0
+    assert capsys.readouterr().out == line + "\n"
+
+
+def test_bench_without_a_flow_run_fails(tmp_path, capsys):
+    assert seq_flow.main(["bench", str(tmp_path / "flow"), "--work", str(tmp_path / "work")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_bench_without_the_routed_netlist_fails(tmp_path, capsys):
+    root = flow_folder(tmp_path / "flow")
+    assert seq_flow.main(["bench", str(root), "--work", str(tmp_path / "work")]) == 1
+    assert "sequencer_routed.v" in capsys.readouterr().err
