@@ -13,7 +13,7 @@ BASE_PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup seq seq-gates flow benches layout extracted test signoff check frames dark-full crossings clean
+.PHONY: all setup seq seq-gates flow benches layout extracted test signoff check frame frames dark-full crossings clean
 
 all: setup seq seq-gates flow layout extracted
 
@@ -36,19 +36,39 @@ test: setup
 	$(PYTHON) -m piglux.commutator_bench --check
 	$(PYTHON) -m pytest -q
 
-# The drawn blocks sign off alone first, then the channel on their extractions.
-SIGNOFF_CONFIGS := signoff/piglux_capacitors.toml signoff/piglux_commutator.toml signoff/piglux_ota.toml signoff/piglux_cmfb.toml signoff/piglux.toml
+# The drawn blocks sign off first, side by side on two cores each, and then
+# the channel on their extractions, which make extracted writes. Each block's
+# report is printed when all four are done.
+BLOCK_CONFIGS := signoff/piglux_capacitors.toml signoff/piglux_commutator.toml signoff/piglux_ota.toml signoff/piglux_cmfb.toml
+LOGS := build/logs
 
 signoff: all
-	status=0; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	    echo "== $$config"; signoff run $$config -j $(JOBS) || status=1; \
+	mkdir -p $(LOGS)
+	status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j 2 > $(LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+	    echo "== $$config"; cat $(LOGS)/$$(basename $$config .toml).log; echo; \
+	done; \
+	echo "== signoff/piglux.toml"; signoff run signoff/piglux.toml -j $(JOBS) || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-check: all test signoff
+# The build runs in parallel, the tests beside it.
+check:
+	$(MAKE) -j $(JOBS) all test
+	$(MAKE) signoff
 
-# eight frames at the typical corner
+# One 25 nA frame at the typical corner, with its plot
+# It needs the extracted core but not the routed sequencer.
+FRAME_RUN := build/signoff/frame
+
+frame: setup seq layout extracted
+	signoff sim studies/piglux_frame.toml frame_25n --corner tt --out $(FRAME_RUN)
+	$(PYTHON) -m piglux.plots --frame $(FRAME_RUN)/spec/frame_25n/tt/frames.raw --out build/frame_25n.png
+
+# eight frames at the typical corner, side by side
 frames: all
 	signoff sim signoff/piglux.toml frames --corner tt
 	cat build/signoff/piglux.sim.frames/spec/table.md

@@ -35,7 +35,9 @@ cled led_edge 0 1p
 xsp vdd vss sample out_p sp piglux_sampler
 xsn vdd vss sample out_n sn piglux_sampler
 
-.tran 0.05n 6.3u
+* The step is capped at 0.2 ns instead of the 0.05 ns print step, which took
+* five minutes; the edges still get steps of picoseconds from the error control.
+.tran 0.05n 6.3u 0 0.2n
 
 * two sample edges: swap rises and the LED turns off after the first,
 * swap falls and the LED turns on after the second

@@ -701,9 +701,13 @@ state code, so unused codes decode to SLEEP. clk reaches only the pin gate
 cells: the core's gate, enabled by start without a clock or by a frame in
 progress, the edge guard's gate, enabled only before an edge that moves swap
 or led_on, and the pd synchroniser's gate, enabled until the synchronised
-release. The clock tree stands only behind those gates. The routed netlist
-is proved equal to the synthesised one by yosys-abc dprove; the stock
-flow's LVS cannot run on this kit (open items). The logic bench (seq_bench)
+release. The clock tree stands only behind those gates. The flow runs
+once, in ``make flow``, and the seq_flow, seq_bench and sleep benches all
+read that run and print its routed netlist's sha256. Magic extracts the
+routed GDS and netgen compares it with the flow's final netlist, supply
+pins included, through the kit's setup file: netgen reports 0 differences
+(row sequencer_lvs). The routed netlist is also proved equal to the
+synthesised one by yosys-abc dprove. The logic bench (seq_bench)
 checks every output on every tick against a reference model for cycles 1
 to 32, 0 and above 32, start during a frame, pd in every state and reset,
 on the RTL and on the routed netlist with pd released at 16 phases of clk

@@ -1016,12 +1016,33 @@ Synchroniser clocked in SLEEP
    cells see clk.
 
 Equivalence check that passed different netlists
-   The flow's own LVS stops in the kit's deck (signoff/pending), and a
-   formal comparison of the routed netlist against the synthesised one
-   stands in. yosys-abc's dsec on a one-output miter reported equal for
+   The flow's own LVS stops in the kit's deck, and a formal comparison of
+   the routed netlist against the synthesised one stood in for it (it now
+   stands beside the LVS below). yosys-abc's dsec on a one-output miter reported equal for
    netlists that differ, and ``opt -fast`` after ``clk2fflogic`` also hid a
    difference. The check uses dprove, which catches a single changed gate
    in the routed netlist and in the test case (``tests/test_seq_flow.py``).
+
+No layout check of the routed block
+   The stock flow's ``make lvs`` on sky130hd stops in KLayout's deck at the
+   'short' resistors of sky130_fd_sc_hd__conb_1 in the platform's CDL, so
+   the routed GDS was compared with no netlist, and an open in it would have
+   passed. The seq_flow bench now runs the LVS the way the open flows do:
+   Magic reads the routed GDS with the kit's magicrc and extracts it,
+   OpenROAD writes the final netlist again with its supply pins (the flow's
+   6_final.v has none), and netgen compares the two through the kit's setup
+   file, which leaves out tap and fill cells. netgen's error count is a
+   figure with a project row at zero. Deleting one flop from Magic's copy of
+   the layout (``tests/faults/lvs_flop_deleted.patch``) gives 46 errors:
+   28 devices, 12 nets, 2 groups of unmatched nets and devices, and 4 pins.
+
+Two routings of one block
+   ``make flow`` routed the sequencer for the sleep and seq_bench decks,
+   and the seq_flow bench routed it again in its own folder, so after a
+   change to the flow the rows could judge two different netlists, and CI
+   routed twice. The flow now runs once, in ``make flow``, and seq_flow
+   reads that run for its figures, the equivalence proof and the LVS. Each
+   of the three benches prints the routed netlist's sha256.
 
 Leakage from the Liberty files
    The current budget for SLEEP and power-down was worked out from the kit's

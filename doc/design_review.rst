@@ -6,8 +6,10 @@ specification and the plan, worked concrete cases through it and reported
 only faults they could show with a failing case. The plan was then changed.
 A second reading of the plan and the specification added the cases S1 to S4.
 The findings R11 to R22 come from the review of the first channel's
-schematic runs. This table keeps each finding with its fix and the test or
-run that covers it.
+schematic runs. R28, R29 and R31 come from the review of the drawn channel;
+its other findings are not in this table yet, because the work that answers
+them has not been done. This table keeps each finding with its fix and the
+test or run that covers it.
 Status words: *covered* (the run exists and is in CI), *open* (listed in
 ``signoff/pending``), *later* (the part that covers it is not built yet and is
 listed in ``signoff/pending``), *by hand* (a run kept out of CI for its length,
@@ -242,8 +244,9 @@ with its figures in ``doc/design_notes.rst``).
      - clk stopped at the pin by pd, no clock-tree buffer on the ungated
        net.
      - sleep in power-down at every corner on the routed netlist; the
-       flow's run checks that clk drives only the pin gate and that the pin
-       gate's net reaches only clock-gate cells (``flow/run.sh``).
+       seq_flow bench checks that clk drives only the pin gate and that the
+       pin gate's net reaches only clock-gate cells
+       (``piglux/seq_flow.py``).
      - covered
    * - R22
      - The stock flow's synthesis recodes the state machine, losing the
@@ -254,6 +257,39 @@ with its figures in ``doc/design_notes.rst``).
      - The flow synthesises with ``-nofsm``; seq_bench forces each unused
        code onto the routed netlist's state flops and counts any that does
        not return to SLEEP.
+     - covered
+   * - R28
+     - The routed sequencer's GDS was compared with no netlist. The stand-in
+       proved the routed netlist equal to the synthesised one, which an
+       open in the GDS passes.
+     - medium
+     - Magic extracts the routed GDS and netgen compares it with the flow's
+       final netlist, supplies included, through the kit's setup file.
+     - seq_flow (row sequencer_lvs, netgen's error count held at zero); the
+       planted fault ``tests/faults/lvs_flop_deleted.patch`` deletes one
+       flop from the layout before extraction and the row fails with 46
+       errors. The equivalence proof stays beside it.
+     - covered
+   * - R29
+     - sleep and seq_bench read the routed netlist of ``make flow`` while
+       seq_flow routed again in its own folder, so after a change to the
+       flow the rows judged two netlists and CI routed twice.
+     - medium
+     - One flow run in ``make flow``; seq_flow reads it for its figures,
+       the equivalence proof and the LVS.
+     - seq_flow, seq_bench and sleep each print the routed netlist's
+       sha256.
+     - covered
+   * - R31
+     - CI took 86 minutes of its 120 on 8 cores, and an earlier try took
+       108.7 minutes and did not land.
+     - high
+     - Every 32-cycle frame a deck of its own, run side by side within its
+       bench; XSPICE's cut of trtol to 1 undone with xtrtol; decks trimmed
+       to the samples they read; the guard bench's 0.05 ns step cap raised
+       to 0.2 ns; one flow run; the build in parallel.
+     - The clean-clone CI time in the README; each bench's CPU minutes
+       before and after in the design notes (CI time).
      - covered
    * - S1
      - The summing node lags the output ramp by Cc/gm1 times its slope. At

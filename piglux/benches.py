@@ -1,9 +1,10 @@
-"""Writes the channel's transient decks: frames, the two ambient_hi decks, dark, dark_full and wake.
+"""Writes the channel's transient decks: single frames, dark, dark_full and wake.
 
 Every deck runs the whole channel with the sequencer co-simulated, the
 photodiode, LED and ambient sources, the clock and the two ADC samplers. The
 frame schedule is fixed here, so the set-points change only while the
-sequencer sleeps between frames.
+sequencer sleeps between frames. The frames and ambient_hi benches run one
+single-frame deck for each set-point, side by side (piglux.frame_runs).
 """
 
 import argparse
@@ -30,7 +31,8 @@ class Deck:
 
     @property
     def period(self):
-        return (48 + 8 * self.cycles) * TICK
+        """Start to start: the frame's 36 + 8N ticks back to SLEEP and 4 ticks asleep."""
+        return (40 + 8 * self.cycles) * TICK
 
     @property
     def release(self):
@@ -43,17 +45,19 @@ class Deck:
     def stop(self):
         if self.start_held:
             return self.release + FIRST_START + len(self.frames) * (36 + 8 * self.cycles) * TICK + 4 * TICK
-        return self.starts()[-1] + self.period
+        # The last end sample falls 34.1 + 8N ticks after its start, and the
+        # frame figures read the sampler 0.3 us later.
+        return self.starts()[-1] + (35 + 8 * self.cycles) * TICK
+
+
+def single_frame(iled_na, iamb_ua):
+    """One 32-cycle frame from power-down, whose analog state is that of SLEEP."""
+    name = f"frame_{iled_na:g}n_{iamb_ua:g}u".replace(".", "p")
+    return Deck(name, f"one 32-cycle frame at {iled_na:g} nA under {iamb_ua:g} uA of ambient", [(iled_na, iamb_ua)])
 
 
 DECKS = {
-    "frames": Deck("frames", "eight frames at 0, 6.25, 12.5 and 25 nA, without and with 0.3 uA of ambient",
-                   [(0, 0), (6.25, 0), (12.5, 0), (25, 0), (0, 0.3), (6.25, 0.3), (12.5, 0.3), (25, 0.3)]),
-    "ambient_hi_dark": Deck("ambient_hi_dark", "frames at 0 nA, without and with 0.5 uA of ambient",
-                            [(0, 0), (0, 0.5)]),
-    "ambient_hi_led": Deck("ambient_hi_led", "frames at 25 nA, without and with 0.5 uA of ambient",
-                           [(25, 0), (25, 0.5)]),
-    "frame_25n": Deck("frame_25n", "one 32-cycle frame at 25 nA, for corner studies outside CI", [(25, 0)]),
+    "frame_25n": Deck("frame_25n", "one 32-cycle frame at 25 nA, the gain row's own frame", [(25, 0)]),
     "dark": Deck("dark", "a four-cycle frame with the photodiode dark, then one with 0.3 uA of ambient",
                  [(0, 0), (0, 0.3)], cycles=4),
     "dark_full": Deck("dark_full", "the dark bench's two frames at the full 32 cycles, run outside CI",
@@ -143,8 +147,13 @@ def write(deck):
     lines += [
         f".save {saved} i(vdd_ip)",
         "* KLU gave a four-cycle dark frame the same figures 14% sooner.",
-        ".option klu",
-        f".tran 20n {deck.stop * 1e6:.4f}u",
+        "* ngspice cuts trtol from 7 to 1 wherever there is an XSPICE device, which",
+        "* here are only the sequencer's digital bridges. xtrtol keeps 7, and the",
+        "* step may grow to 50 ns between edges: a dark frame then takes half the",
+        "* steps and reads within 0.02 mV and 0.001 nA of a run at reltol=1e-5. A",
+        "* 100 ns cap moves the 32-cycle ambient shift by 0.6 mV, so it stays at 50.",
+        ".option klu xtrtol=7",
+        f".tran 20n {deck.stop * 1e6:.4f}u 0 50n",
         "",
         ".control",
         "run",

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -219,6 +220,46 @@ def stop_spice(runs):
         if process.poll() is None:
             process.kill()
             process.wait()
+
+
+def running_simulators(proc=Path("/proc")):
+    """ngspice processes on the machine, whoever started them."""
+    count = 0
+    for stat in proc.glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue  # ended while we looked
+        if text[text.find("(") + 1:text.rfind(")")] == "ngspice":
+            count += 1
+    return count
+
+
+def run_side_by_side(decks, cores=None, poll_seconds=2.0):
+    """Run (folder, name, text) decks, one at once and more while the machine has a free core.
+
+    A command bench runs beside signoff's other jobs, each on a core, and
+    more simulators than cores slow every run: a dark sample took 135 CPU
+    seconds among 36 simulators on 8 cores against about 80 alone. So a
+    deck beyond the first starts only when fewer ngspice runs than cores
+    are under way. Returns the logs by deck name.
+    """
+    cores = cores or os.cpu_count() or 1
+    waiting = list(decks)
+    running = []
+    logs = {}
+    try:
+        while waiting or running:
+            for started in [one for one in running if one[2].poll() is not None]:
+                running.remove(started)
+                logs[started[1]] = finish_spice(started)
+            if waiting and (not running or running_simulators() < cores):
+                running.append(start_spice(*waiting.pop(0)))
+                continue
+            time.sleep(poll_seconds)
+    finally:
+        stop_spice(running)
+    return logs
 
 
 def run_spice(folder, name, text):

@@ -33,7 +33,11 @@ def transfer(runs, out, netlist):
     currents = np.array([0, 25])
     axes.plot(currents, currents * 0.032, "k--", lw=1, label="32 mV/nA")
     for corner, vdd in CORNERS.items():
-        found = frames.frames(read_one(runs / "frames" / corner / "frames.raw", "transient"), vdd)
+        found = []
+        for path in sorted((runs / "frames" / corner).glob("frame_*/frames.raw")):
+            found += frames.frames(read_one(path, "transient"), vdd)
+        if len(found) != 8:
+            raise frames.FrameError(f"the frames run at {corner} holds {len(found)} frames, not 8")
         for ambient, marker in ((0.0, "o"), (0.3, "x")):
             chosen = [frame for frame in found if abs(frame.iamb_ua - ambient) < 1e-6]
             axes.plot([frame.iled_na for frame in chosen], [frame.out for frame in chosen], marker, color=STYLE[corner],
@@ -46,9 +50,8 @@ def transfer(runs, out, netlist):
 
 
 def waveform(runs, out, netlist):
-    plot = read_one(runs / "frames" / "tt" / "frames.raw", "transient")
-    found = frames.frames(plot, CORNERS["tt"])
-    frame = max(found, key=lambda item: (item.iled_na, -item.iamb_ua))
+    plot = read_one(runs / "frames" / "tt" / "frame_25n_0u" / "frames.raw", "transient")
+    frame = frames.frames(plot, CORNERS["tt"])[0]
     time = plot["time"]
     inside = (time > frame.opened - 5e-6) & (time < frame.opened + 45e-6)
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -63,6 +66,36 @@ def waveform(runs, out, netlist):
     axes[1].set_xlabel(f"time from reset release (us), {frame.iled_na:g} nA")
     axes[1].grid(alpha=0.3)
     _save(figure, out / "frame_start.png", f"signoff run, frames bench at tt, {netlist}")
+
+
+def one_frame(raw, out, vdd=CORNERS["tt"]):
+    """Outputs, samples and supply current of a single-frame run, such as make frame's."""
+    plot = read_one(raw, "transient")
+    found = frames.frames(plot, vdd)
+    if len(found) != 1:
+        raise frames.FrameError(f"{raw} holds {len(found)} frames, not 1")
+    frame = found[0]
+    time = plot["time"]
+    inside = time > frame.opened - 40e-6
+    start = frame.opened
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    axes[0].plot((time[inside] - start) * 1e6, plot["outp"][inside], lw=0.6, label="outp")
+    axes[0].plot((time[inside] - start) * 1e6, plot["outn"][inside], lw=0.6, label="outn")
+    for when in (frame.post, frame.end):
+        axes[0].axvline((when - start) * 1e6, color="k", lw=0.8, ls=":")
+    axes[0].set_ylabel("V")
+    axes[0].set_title(f"{frame.iled_na:g} nA, {frame.iamb_ua:g} uA ambient: {frame.out * 1e3:.1f} mV differential",
+                      fontsize=9)
+    axes[0].legend(fontsize=7)
+    axes[0].grid(alpha=0.3)
+    axes[1].plot((time[inside] - start) * 1e6, plot["isup"][inside] * 1e6, "C2", lw=0.6)
+    axes[1].axhline(frame.supply_ua, color="k", lw=0.8, ls="--", label=f"frame average {frame.supply_ua:.2f} uA")
+    axes[1].set_ylabel("supply current (uA)")
+    axes[1].set_xlabel("time from reset release (us); dotted: the two samples")
+    axes[1].legend(fontsize=7)
+    axes[1].grid(alpha=0.3)
+    _save(figure, out, f"signoff sim, frame_25n at tt, {raw}")
+    return frame
 
 
 def loop_gain(runs, out, netlist):
@@ -106,12 +139,17 @@ def response(out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--window-only", action="store_true", help="draw only the window response, which needs no run")
+    parser.add_argument("--frame", help="draw the single frame of this raw file into --out (a PNG) instead")
     parser.add_argument("--runs", default="build/signoff/piglux/spec", help="the spec folder of a signoff run")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--netlist", choices=("schematic", "extracted core"),
                         help="what the run simulated, printed on each plot")
     args = parser.parse_args(argv)
     runs, out = Path(args.runs), Path(args.out)
+    if args.frame:
+        frame = one_frame(Path(args.frame), out)
+        print(f"frame: {frame.iled_na:g} nA gives {frame.out:.4f} V differential at {frame.supply_ua:.2f} uA, plot {out}")
+        return 0
     if args.window_only:
         response(out)
         return 0

@@ -135,7 +135,19 @@ item is on the list of open items, `signoff/pending`, which CI prints.
 
 ## Commands
 
-Set up and run the eight frames at the typical corner, printing the table:
+A first look, one 25 nA frame of the whole channel at the typical corner
+(the extracted core with the sequencer co-simulated), which prints the frame's
+output and supply current and draws its outputs and current into
+`build/frame_25n.png`:
+
+    make frame
+
+It builds what the frame needs (the Python packages, the sequencer's
+Verilator library, the layouts and their extraction) and then simulates
+about 3 minutes on one core.
+
+The eight frames of the gain and rejection rows at the typical corner, each
+frame a deck of its own, run side by side, printing the table:
 
     make frames
 
@@ -143,10 +155,11 @@ Run the tests (what CI runs):
 
     make check
 
-`make check` builds the sequencer (its Verilator library and its routed
-netlist from the stock flow, `make flow`), the layouts and the blocks'
-netlists from source, runs pytest, runs signoff on the four drawn blocks and then on the
-channel (`signoff run signoff/piglux.toml`), and prints `signoff/pending`.
+`make check` builds everything from source in parallel (the sequencer's
+Verilator library and its routed netlist from the stock flow, `make flow`,
+the layouts and the blocks' netlists) with pytest beside the build, then runs
+signoff on the channel (`signoff run signoff/piglux.toml`) with the four drawn
+blocks' own configurations beside it, and prints `signoff/pending`.
 
 Outside CI:
 
