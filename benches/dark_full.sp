@@ -51,11 +51,12 @@ xsn vdd_bench 0 sample outn sn piglux_sampler
 .save v(rst) v(sample) v(sp) v(sn) v(iled_set) v(iamb_set) v(pd) v(outp) v(outn) v(pdp) v(pdn) i(vdd_ip)
 * KLU gave a four-cycle dark frame the same figures 14% sooner.
 * ngspice cuts trtol from 7 to 1 wherever there is an XSPICE device, which
-* here are only the sequencer's digital bridges. xtrtol keeps 7, and the
-* step may grow to 50 ns between edges: a dark frame then takes half the
-* steps and reads within 0.02 mV and 0.001 nA of a run at reltol=1e-5. A
-* 100 ns cap moves the 32-cycle ambient shift by 0.6 mV, so it stays at 50.
-.option klu xtrtol=7
+* here are only the sequencer's digital bridges. xtrtol sets 3, and the step
+* may grow to 50 ns between edges: a dark sample at slow_cold then takes 38%
+* less time and reads within 0.002 nA of trtol 1. At 7 four of the 30
+* samples there moved by 0.14 to 0.23 nA, and a 100 ns cap moves the
+* 32-cycle ambient shift by 0.6 mV.
+.option klu xtrtol=3
 .tran 20n 738.7500u 0 50n
 
 .control

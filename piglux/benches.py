@@ -15,6 +15,8 @@ from pathlib import Path
 TICK = 1.25e-6
 PD_RELEASE = 3e-6
 FIRST_START = 5e-6
+FIRST_EDGE = 0.1e-6
+CLOCK_LEAD = 10e-6
 EDGE = 5e-9
 
 
@@ -40,6 +42,11 @@ class Deck:
 
     def starts(self):
         return [self.release + FIRST_START - PD_RELEASE + index * self.period for index in range(len(self.frames))]
+
+    @property
+    def clock_start(self):
+        """First clock edge, on the same grid in every deck, at most CLOCK_LEAD ahead of the release."""
+        return FIRST_EDGE + max(0, int((self.release - CLOCK_LEAD - FIRST_EDGE) // TICK)) * TICK
 
     @property
     def stop(self):
@@ -112,7 +119,14 @@ def write(deck):
         f"vbench vdd_bench 0 {vdd}",
         "",
         "* clock, start, pd and cycles through 1 kOhm",
-        f"vclk clk_src 0 PULSE(0 {vdd} 0.1u {EDGE:g} {EDGE:g} {TICK / 2 - EDGE:g} {TICK:g})",
+    ]
+    if deck.clock_start > FIRST_EDGE:
+        lines += [
+            "* The pin gate holds the sequencer's clock off in power-down, so the",
+            "* clock starts only shortly before the release, which halves the run.",
+        ]
+    lines += [
+        f"vclk clk_src 0 PULSE(0 {vdd} {deck.clock_start * 1e6:g}u {EDGE:g} {EDGE:g} {TICK / 2 - EDGE:g} {TICK:g})",
         "rclk clk_src clk 1k",
         f"vstart start_src 0 PWL({scaled(start)})",
         "rstart start_src start 1k",
@@ -148,11 +162,12 @@ def write(deck):
         f".save {saved} i(vdd_ip)",
         "* KLU gave a four-cycle dark frame the same figures 14% sooner.",
         "* ngspice cuts trtol from 7 to 1 wherever there is an XSPICE device, which",
-        "* here are only the sequencer's digital bridges. xtrtol keeps 7, and the",
-        "* step may grow to 50 ns between edges: a dark frame then takes half the",
-        "* steps and reads within 0.02 mV and 0.001 nA of a run at reltol=1e-5. A",
-        "* 100 ns cap moves the 32-cycle ambient shift by 0.6 mV, so it stays at 50.",
-        ".option klu xtrtol=7",
+        "* here are only the sequencer's digital bridges. xtrtol sets 3, and the step",
+        "* may grow to 50 ns between edges: a dark sample at slow_cold then takes 38%",
+        "* less time and reads within 0.002 nA of trtol 1. At 7 four of the 30",
+        "* samples there moved by 0.14 to 0.23 nA, and a 100 ns cap moves the",
+        "* 32-cycle ambient shift by 0.6 mV.",
+        ".option klu xtrtol=3",
         f".tran 20n {deck.stop * 1e6:.4f}u 0 50n",
         "",
         ".control",

@@ -140,8 +140,9 @@ cswap swap 0 10f
 rled led_on led_edge 20k
 cled led_edge 0 1p
 
+* step capped at 0.2 ns, as in the guard bench
 .control
-tran 0.1n 6.5u
+tran 0.1n 6.5u 0 0.2n
 let half = v(vdd)[0] / 2
 meas tran swap_rise trig v(clk) val=$&half rise=3 targ v(swap) val=$&half td=2.55u rise=1
 meas tran swap_fall trig v(clk) val=$&half rise=4 targ v(swap) val=$&half td=3.8u fall=1
