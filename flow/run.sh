@@ -9,9 +9,11 @@ results=$out/results/sky130hd/sequencer/base
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # flow, from scratch
+# The flow's own Makefile breaks when it inherits the jobserver of a
+# parallel make, so it runs without the caller's make flags.
 mkdir -p "$out"
 rm -rf "$out"/{logs,objects,reports,results} "$out"/sequencer_routed.*
-if ! make -C "$out" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" finish > "$out/flow.log" 2>&1; then
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$out" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" finish > "$out/flow.log" 2>&1; then
     tail -n 30 "$out/flow.log" >&2
     echo "error: the flow failed, see $out/flow.log" >&2
     exit 1
