@@ -1172,3 +1172,115 @@ CI over its time
    bench likewise runs its transistor frame beside its block benches; at tt
    its figures were 0.0898% full-scale error, 0.214% tone and 0.219%
    response deviation.
+
+CI time
+-------
+
+The CI run at 1eb36fe took 99.7 minutes on a clean clone, 86 of the 120 that
+a landing allows on the machine where it was last measured, and an earlier
+try ran past them. What each bench cost then, in wall minutes summed over
+its runs, and what it costs now in CPU minutes (user and system time of
+every ngspice run, read with ``studies/timed/ngspice`` on PATH during the
+clean-clone CI run named in the README and summed by ``python -m
+piglux.cpu_table``):
+
+The clean-clone CI run at c1bb45a took 5135 s (85.6 minutes), not the 45
+   aimed at. CPU minutes of that run:
+
+::
+
+   | bench | runs | tt | slow_cold | fast_hot | fast_cold | all |
+   |---|---|---|---|---|---|---|
+   | dark | 120 | 70.7 | 60.1 | 51.7 | 64.3 | 246.8 |
+   | frames | 32 | 38.7 | 40.5 | 41.5 | 39.1 | 159.8 |
+   | ambient_hi | 16 | 16.8 | 16.5 | 15.5 | 16.0 | 64.7 |
+   | sleep | 4 | 6.4 | 6.6 | 6.4 | 6.4 | 25.8 |
+   | model | 16 | 5.6 | 5.8 | 5.3 | 5.5 | 22.2 |
+   | wake | 4 | 4.3 | 4.7 | 4.5 | 4.0 | 17.5 |
+   | fault run: model | 16 | 3.7 | 3.8 | 3.7 | 3.8 | 15.0 |
+   | piglux_ota: ota_gain | 4 | 0.1 | 1.1 | 1.1 | 1.2 | 3.5 |
+   | guard | 4 | 0.7 | 0.7 | 0.7 | 0.7 | 2.6 |
+   | swap_settle | 4 | 0.3 | 0.3 | 0.3 | 0.3 | 1.3 |
+   | noise | 4 | 0.3 | 0.4 | 0.3 | 0.3 | 1.3 |
+   | ota_loop | 4 | 0.3 | 0.3 | 0.3 | 0.3 | 1.3 |
+   | cm_loop | 4 | 0.3 | 0.3 | 0.3 | 0.3 | 1.2 |
+   | piglux_cmfb: cmfb_swing | 4 | 0.2 | 0.2 | 0.2 | 0.2 | 0.9 |
+   | piglux_commutator: commutator | 4 | 0.1 | 0.2 | 0.1 | 0.1 | 0.5 |
+   | commutator | 4 | 0.1 | 0.1 | 0.1 | 0.1 | 0.3 |
+   | startup | 4 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
+   | fault run: startup | 4 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+   | piglux_capacitors: capacitors | 4 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+   | all | | | | | | 565.0 |
+   7 runs outside a bench's corner folder
+
+The 1eb36fe column counts wall minutes of runs that shared eight cores with
+up to 36 simulators, so it overstates their CPU time; it is the issue's own
+record and was not measured again. Its other benches (noise, the loops,
+start-up, commutator, swap settling, seq_bench and seq_flow) took 9 minutes
+together.
+
+XSPICE cuts trtol to 1
+   ngspice prints "Reducing trtol to 1 for xspice 'A' devices": any XSPICE
+   device, here only the sequencer's bridges and d_cosim, makes the whole
+   transient take the truncation error seven times tighter than the default.
+   Most time points of a frame sat in the few tens of nanoseconds after each
+   swap and sample edge, at sub-nanosecond steps. ngspice's xtrtol option
+   sets the value instead. At 7 (the default without XSPICE) a dark sample
+   at tt took a third fewer steps and read within 0.02 mV and 0.0003 nA of a
+   run at reltol=1e-5, and the 32-cycle shifts at 12.5 and 25 nA moved by
+   0.03 mV, but the measurement run at b38714c put four of the 30 slow_cold
+   dark samples 0.14 to 0.23 nA high, and ambient_mismatch read -0.303 nA
+   there against 0.25. Sample 6 reads +0.197 nA at 7, -0.0255 nA at 3,
+   -0.0262 at 1 and -0.0264 nA at reltol=1e-5 with the default trtol, and
+   samples 15, 16 and 19 return to the body of the distribution at 3. The
+   channel decks now set xtrtol=3. At 5 the same four samples read within
+   0.003 nA of 3 in 10% less time, and a dark sample at tt in 12% less; no
+   whole run was made at 5, so it was not taken.
+
+Time step cap between edges
+   With xtrtol in place a cap of 50 ns (instead of the 20 ns print step)
+   cut a dark sample at tt from 100 to 85 CPU seconds and moved its figures
+   by 0.001 mV and 0.0004 nA. The 32-cycle frames at tt under 0.3 uA moved
+   by 0.002 mV at 25 nA and 12.5 nA. A 100 ns cap moved the same shifts by
+   0.6 mV, as the 100 ns cap without xtrtol had done before, so the decks
+   keep 50 ns. At slow_cold the single-frame decks at 0 nA read a shift of
+   1.467 mV with xtrtol=3 and the cap against 1.461 mV with neither, in
+   247 and 271 CPU seconds against 348 and 364.
+
+Other settings tried and dropped
+   Each on one dark sample at tt, against 0.5606 mV and -0.0952 nA at the
+   default settings and 0.5648 mV and -0.0953 nA at reltol=1e-5: trap
+   integration read a shift of -0.016 nA with xtrtol=7; device bypass
+   moved the shift by 0.010 to 0.015 nA; reltol=3e-4 with xtrtol=7 read
+   -1.33 V for the ambient frame; xtrtol=14 read -0.020 nA; chgtol=1e-13
+   read +0.168 nA; maxord=3 took 11% longer. The sleep deck, which
+   integrates no charge, keeps bypass (below).
+
+Frames one after another
+   The frames bench was one deck of eight frames (41.7 minutes at
+   fast_cold), and ambient_hi two decks of two. Each frame is now a deck of
+   its own, started from power-down like the first frame of the old deck,
+   and ``piglux/frame_runs.py`` runs a corner's decks one at a time and side
+   by side while fewer ngspice runs than cores are under way. Starting all
+   of them at once put 36 simulators on eight cores, and a dark sample then
+   took 135 CPU seconds against about 100 with eight. The shifts moved with
+   the frame's history rather than the integration: at slow_cold the 0 nA
+   pair reads 1.461 mV in single-frame decks at the old settings, where
+   the old deck of eight gave at most 0.0421 nA (1.17 mV) over its four
+   pairs. The same frames cannot be
+   shared between the frames, ambient_hi and model benches, because the
+   lock names a figure of each and benches share no results, so the 25 nA
+   frame runs three times a corner and the 0 nA frame twice.
+
+Decks longer than their samples
+   The frame decks ended a whole frame period after the last start and slept
+   12 ticks between frames; they now end 0.8 us after the last sample is
+   read and sleep 4 ticks (the dark deck from 205 to 178.75 us). The guard
+   bench's 0.05 ns print step was also its step cap, 126,000 steps for
+   6.3 us; with a 0.2 ns cap it reads 17.7076 ns and 0.0924 ns at tt against
+   17.7198 ns and 0.0912 ns, in 55 s against about 5 minutes. The sleep deck
+   settles 20 us from its power-down operating point and averages 24 clock
+   periods in each state (110 us in all against 210 us), with device bypass:
+   5.6460 nA and 29.096 nA at tt against 5.643 and 29.06 nA. The wake deck's
+   clock starts 10 us before the end of its 1 ms of power-down, in which
+   the pin gate holds it off from the sequencer.

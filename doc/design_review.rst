@@ -285,9 +285,10 @@ with its figures in ``doc/design_notes.rst``).
        108.7 minutes and did not land.
      - high
      - Every 32-cycle frame a deck of its own, run side by side within its
-       bench; XSPICE's cut of trtol to 1 undone with xtrtol; decks trimmed
-       to the samples they read; the guard bench's 0.05 ns step cap raised
-       to 0.2 ns; one flow run; the build in parallel.
+       bench; XSPICE's cut of trtol to 1 eased to 3 with xtrtol and a 50 ns
+       step cap; decks trimmed to the samples they read; the guard bench's
+       0.05 ns step cap raised to 0.2 ns; one flow run; the build in
+       parallel.
      - The clean-clone CI time in the README; each bench's CPU minutes
        before and after in the design notes (CI time).
      - covered

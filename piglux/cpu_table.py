@@ -7,11 +7,16 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "fast_hot", "fast_cold")
-RUN = re.compile(r"/spec/(\w+)/(tt|slow_cold|fast_hot|fast_cold)(?:_sample_\d+)?(?:/|$)")
+RUN = re.compile(r"/([\w.]+)/spec/(\w+)/(tt|slow_cold|fast_hot|fast_cold)(?:_sample_\d+)?(?:/|$)")
+CHANNEL = "piglux"
 
 
 def table(lines):
-    """(bench -> corner -> [CPU seconds, runs]) and the lines that name no bench run."""
+    """(bench -> corner -> [CPU seconds, runs]) and the lines that name no bench run.
+
+    Benches of the channel's configuration go by their own name, those of
+    another configuration by the configuration's name too.
+    """
     found = defaultdict(lambda: defaultdict(lambda: [0.0, 0]))
     other = []
     for line in lines:
@@ -23,7 +28,8 @@ def table(lines):
         if not match:
             other.append(folder)
             continue
-        cell = found[match.group(1)][match.group(2)]
+        config, bench, corner = match.groups()
+        cell = found[bench if config == CHANNEL else f"{config}: {bench}"][corner]
         cell[0] += float(user) + float(system)
         cell[1] += 1
     return found, other

@@ -8,6 +8,7 @@ LOG = """\
 200.0 10.0 300.0 /x/build/signoff/piglux/spec/frames/fast_hot/frame_25n_0u
 30.0 0.0 31.0 /x/build/signoff/piglux/spec/model/tt/model/loop
 5.0 0.0 5.0 /x/build/seq
+3.0 0.0 3.0 /x/build/signoff/piglux_ota/spec/ota_gain/fast_hot
 """.splitlines()
 
 
@@ -17,6 +18,7 @@ def test_runs_are_summed_by_bench_and_corner():
     assert found["dark"]["slow_cold"] == [pytest.approx(60.0), 1]
     assert found["frames"]["fast_hot"] == [pytest.approx(210.0), 1]
     assert found["model"]["tt"][1] == 1
+    assert found["piglux_ota: ota_gain"]["fast_hot"] == [pytest.approx(3.0), 1]
     assert other == ["/x/build/seq"]
 
 

@@ -35,7 +35,7 @@ between frames.
 ## Results
 
 Every figure below is from `signoff run signoff/piglux.toml`, the run that CI
-makes (`.ci/run` on a clean clone at 3280e28, 86.2 minutes on 8 cores), on
+makes (`.ci/run` on a clean clone at c1bb45a, 85.6 minutes on 8 cores, short of the 45 aimed at), on
 the drawn core: the OTA, the CMFB, the commutator and the capacitors simulated
 as extracted from their layouts (capacitance only, each device's fingers
 joined again by `make extracted`), the bias and the edge guard as schematics,
@@ -55,44 +55,45 @@ core"`.
 | row | limit | unit | tt | slow_cold | fast_hot | fast_cold | worst | status |
 |---|---|---|---|---|---|---|---|---|
 | gain | 0.68 to 0.92 | V | 0.7882 | 0.6948 | 0.8917 | 0.899 | 0.6948 at slow_cold | met, extracted core |
-| ambient_rejection | <= 0.25 | nA | 0.02962 | 0.04214 | 0.05741 | 0.03659 | 0.05741 at fast_hot | met, extracted core |
-| dark_output | -16 to 16 | mV | -3.226 / 3.706 | -1.478 / 2.071 | -3.851 / 4.246 | -3.995 / 4.573 | 4.573 at fast_cold (3sigma of 30 samples) | met, extracted core |
+| ambient_rejection | <= 0.25 | nA | 0.02833 | 0.05278 | 0.04248 | 0.02554 | 0.05278 at slow_cold | met, extracted core |
+| dark_output | -16 to 16 | mV | -3.224 / 3.702 | -1.476 / 2.07 | -3.849 / 4.241 | -3.996 / 4.57 | 4.57 at fast_cold (3sigma of 30 samples) | met, extracted core |
 | output_noise | <= 300 | uV rms | 2393 | 2178 | 2593 | 2246 | 2593 at fast_hot | missed, extracted core |
-| active_current | <= 20 | uA | 17.95 |  |  |  | 17.95 at tt | met, extracted core |
-| powerdown_current | <= 100 | nA | 5.643 | 4.201 | 20.81 | 9.65 | 20.81 at fast_hot | met, extracted core |
+| active_current | <= 20 | uA | 17.97 |  |  |  | 17.97 at tt | met, extracted core |
+| powerdown_current | <= 100 | nA | 5.646 | 4.205 | 20.81 | 9.664 | 20.81 at fast_hot | met, extracted core |
 | wake_up | <= 50 | us | 45.1 | 45.1 | 45.1 | 45.1 | 45.1 at tt | met, extracted core |
-| function_typical | <= 15 | % of 0.8 V | 1.469 |  |  |  | 1.469 at tt | met, extracted core |
-| function | <= 15 | % of 0.8 V | 1.469 | 13.27 | 11.53 | 12.38 | 13.27 at slow_cold | met, extracted core |
+| function_typical | <= 15 | % of 0.8 V | 1.471 |  |  |  | 1.471 at tt | met, extracted core |
+| function | <= 15 | % of 0.8 V | 1.471 | 13.23 | 11.55 | 12.39 | 13.23 at slow_cold | met, extracted core |
 | ota_stability | >= 60 | deg | 67.11 | 68.45 | 65.96 | 65.06 | 65.06 at fast_cold | met, extracted core |
 | ota_reset_stability | >= 45 | deg | 104.7 | 102.1 | 125.2 | 111.1 | 102.1 at slow_cold | met, extracted core |
 | cm_stability | >= 45 | deg | 79.88 | 84.2 | 77.14 | 74.51 | 74.51 at fast_cold | met, extracted core |
 | bias_startup | >= 100 | nA | 247.7 | 197.2 | 326.2 | 272.7 | 197.2 at slow_cold | met, extracted core |
-| model_agreement | -3 to 3 | % | 0.09312 | 0.05346 | 0.2469 | 0.07909 | 0.2469 at fast_hot | met, extracted core |
+| model_agreement | -3 to 3 | % | 0.09661 | 0.05487 | 0.2502 | 0.07988 | 0.2502 at fast_hot | met, extracted core |
 | sequencer_bench | <= 0 |  | 0 |  |  |  | 0 at tt | met, extracted core |
 | sequencer_reset | <= 0 |  | 0 |  |  |  | 0 at tt | met, extracted core |
 | sequencer_setup_slack | >= 0 | ns | 996.7 |  |  |  | 996.7 at tt | met, extracted core |
 | sequencer_hold_slack | >= 0 | ns | 0.0928 |  |  |  | 0.0928 at tt | met, extracted core |
 | sequencer_routing | <= 0 |  | 0 |  |  |  | 0 at tt | met, extracted core |
-| ambient_rejection_0u5 | <= 0.25 (stretch) | nA | 0.04659 | 0.092 | 0.06891 | 0.04175 | 0.092 at slow_cold | met, extracted core |
+| ambient_rejection_0u5 | <= 0.25 (stretch) | nA | 0.05202 | 0.1059 | 0.07507 | 0.04865 | 0.1059 at slow_cold | met, extracted core |
 | model_tone_rejection | <= 5 (stretch) | % | 0.2141 | 0.1771 | 0.4784 | 0.2456 | 0.4784 at fast_hot | met, extracted core |
 | commutator_on_resistance | <= 3500 | Ohm | 858.6 | 2174 | 777.1 | 682.4 | 2174 at slow_cold | met, extracted core |
 | commutator_nonoverlap_min | >= 10 | ns | 22.73 | 46.77 | 13.63 | 13.72 | 13.63 at fast_hot | met, extracted core |
 | commutator_nonoverlap_max | <= 50 | ns | 22.74 | 46.79 | 13.64 | 13.74 | 46.79 at slow_cold | met, extracted core |
 | commutator_open_skew | <= 1 | ns | 0.0101 | 0.07077 | 0.1627 | 0.1074 | 0.1627 at fast_hot | met, extracted core |
 | commutator_plate_lead | >= 0.1 | ns | 0.2804 | 0.4171 | 0.2806 | 0.2628 | 0.2628 at fast_cold | met, extracted core |
-| edge_guard | >= 5 | ns | 17.72 | 36.13 | 10.72 | 10.4 | 10.4 at fast_cold | met, extracted core |
-| edge_guard_skew | <= 0.25 | ns | 0.09118 | 0.1312 | 0.0826 | 0.08154 | 0.1312 at slow_cold | met, extracted core |
-| ambient_mismatch | -0.25 to 0.25 | nA | -0.11 / -0.03415 | -0.1923 / 0.04777 | -0.1096 / 0.05431 | -0.1031 / -0.01768 | -0.1923 at slow_cold (3sigma of 30 samples) | met, extracted core |
+| edge_guard | >= 5 | ns | 17.71 | 36.1 | 10.72 | 10.4 | 10.4 at fast_cold | met, extracted core |
+| edge_guard_skew | <= 0.25 | ns | 0.09238 | 0.1304 | 0.0825 | 0.08405 | 0.1304 at slow_cold | met, extracted core |
+| ambient_mismatch | -0.25 to 0.25 | nA | -0.1095 / -0.03448 | -0.1917 / 0.04806 | -0.1096 / 0.05451 | -0.1026 / -0.01796 | -0.1917 at slow_cold (3sigma of 30 samples) | met, extracted core |
 | swap_settling | <= 1 | mV | 0.02767 | 0.6972 | 0.01437 | 0.01167 | 0.6972 at slow_cold | met, extracted core |
-| sleep_current | <= 100 | nA | 28.96 | 23.74 | 49.42 | 36.49 | 49.42 at fast_hot | met, extracted core |
+| sequencer_lvs | <= 0 |  | 0 |  |  |  | 0 at tt | met, extracted core |
+| sleep_current | <= 100 | nA | 29.1 | 23.82 | 49.58 | 36.67 | 49.58 at fast_hot | met, extracted core |
 | model_response | <= 3 | % of 0.637 | 0.2191 | 0.547 | 0.3255 | 0.3845 | 0.547 at slow_cold | met, extracted core |
 
-Not met, as `signoff/pending` lists them: the noise row (an estimate seven
-to nine times over the limit), and the routed sequencer's LVS, whose stock
-flow step cannot run on this kit's cell netlists (a formal comparison of the
-routed and synthesised netlists stands in). Four faults are planted and each
-is caught: the bias start-up device left open (startup row), a missing via in
-the capacitor block (its LVS), the sample decoded from the present tick in the
+Not met, as `signoff/pending` lists it: the noise row, an estimate seven to
+nine times over the limit, which the lock judges out of reach on three
+recorded attempts. Five faults are planted and each is caught: the bias
+start-up device left open (startup row), a missing via in the capacitor
+block (its LVS), a flop deleted from the routed sequencer's layout before its
+LVS (sequencer_lvs), the sample decoded from the present tick in the
 sequencer (seq_bench) and the guard's LED flop fed from the swap input (the
 model's agreement row). `signoff run signoff/piglux.toml --release` has not
 been run on this design. The datasheet is `doc/datasheet.rst`, the design
@@ -117,7 +118,10 @@ so the wires between them are the channel's estimates.
 
 The sequencer is placed and routed by the stock OpenROAD flow (`make flow`,
 `flow/`) in a 60 x 60 um die with 2,030.7 um2 of cells; its GDS is the flow's
-and no plot of it is committed.
+and no plot of it is committed. The flow runs once, and the seq_flow bench
+compares its GDS with its netlist: Magic extracts the GDS and netgen
+compares the extraction with the flow's final netlist, supply pins
+included, through the kit's setup file (row sequencer_lvs, 0 differences).
 
 The plots are written from the GDS by `piglux/layout_plot.py`.
 
@@ -162,6 +166,10 @@ signoff on the channel (`signoff run signoff/piglux.toml`) with the four drawn
 blocks' own configurations beside it, and prints `signoff/pending`.
 
 Outside CI:
+
+    # CPU minutes of each bench at each corner, as in the design notes
+    NGSPICE_TIMES=$PWD/build/times.log PATH=$PWD/studies/timed:$PATH signoff run signoff/piglux.toml
+    build/venv/bin/python -m piglux.cpu_table build/times.log
 
     make dark-full     # one 32-cycle dark frame at each corner, seeds 1 and 2
     make crossings     # 25 nA frames at corners of the range the lock does not name
