@@ -57,7 +57,8 @@ Pins
    * - led_on
      - out
      - LED driver enable, high in ticks 0 to 3 of each cycle, retimed by the
-       edge guard
+       edge guard. The photocurrent must follow it within the edge given
+       under Operating conditions.
    * - sample
      - out
      - ADC track, high in ticks 6 and 7; its falling edge samples
@@ -142,6 +143,11 @@ Operating conditions
      - floating, 20 pF across pdp and pdn
    * - LED photocurrent
      - 0 to 25 nA for 0.8 V at 32 cycles
+   * - LED photocurrent edge
+     - first order, 20 ns or faster after each led_on edge, as in the frame
+       decks that give the figures below. A slower edge of time constant tau
+       lowers the gain by about 2 tau / 5 us, and with a 100 ns edge the gain
+       row fails at slow_cold.
    * - ambient photocurrent
      - up to 0.3 uA (the rejection row), 0.5 uA (stretch)
    * - load

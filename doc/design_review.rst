@@ -292,6 +292,13 @@ with its figures in ``doc/design_notes.rst``).
      - The clean-clone CI time in the README; each bench's CPU minutes
        before and after in the design notes (CI time).
      - covered
+   * - D1
+     - The gain row rests on the decks' 20 ns LED edge, unstated in the
+       datasheet. A 100 ns edge fails it at slow_cold.
+     - medium
+     - The operating conditions give the edge.
+     - frames at every corner, with that edge.
+     - covered
    * - S1
      - The summing node lags the output ramp by Cc/gm1 times its slope. At
        25 nA that is about 0.17 mV on 40 pF, about 7 fC of each 125 fC LED
