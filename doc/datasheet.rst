@@ -57,7 +57,7 @@ Pins
    * - led_on
      - out
      - LED driver enable, high in ticks 0 to 3 of each cycle, retimed by the
-       edge guard. The photocurrent must follow it within the edge given
+       edge guard. The gain figures assume the photocurrent edge given
        under Operating conditions.
    * - sample
      - out

@@ -1181,11 +1181,11 @@ a landing allows on the machine where it was last measured, and an earlier
 try ran past them. What each bench cost then, in wall minutes summed over
 its runs, and what it costs now in CPU minutes (user and system time of
 every ngspice run, read with ``studies/timed/ngspice`` on PATH during the
-clean-clone CI run named in the README and summed by ``python -m
-piglux.cpu_table``):
-
-The clean-clone CI run at c1bb45a took 5135 s (85.6 minutes), not the 45
-   aimed at. CPU minutes of that run:
+clean-clone CI run at c1bb45a and summed by ``python -m
+piglux.cpu_table``). That run took 5135 s (85.6 minutes), not the 45 aimed
+at. The clean-clone run at b8eac6e, with the same benches, took 3883 s
+(64.7 minutes) and was not timed bench by bench. CPU minutes of the c1bb45a
+run:
 
 ::
 

@@ -35,7 +35,7 @@ between frames.
 ## Results
 
 Every figure below is from `signoff run signoff/piglux.toml`, the run that CI
-makes (`.ci/run` on a clean clone at b8eac6e, 64.7 minutes on 8 cores, short of the 45 aimed at; the table is the same as at c1bb45a), on
+makes (`.ci/run` on a clean clone at b8eac6e, 64.7 minutes on 8 cores, short of the 45 aimed at), on
 the drawn core: the OTA, the CMFB, the commutator and the capacitors simulated
 as extracted from their layouts (capacitance only, each device's fingers
 joined again by `make extracted`), the bias and the edge guard as schematics,
